@@ -1,0 +1,141 @@
+"""Waveform reading and the small measurements that the amiplan benches share."""
+
+import math
+import re
+
+import numpy as np
+
+WINDOW_RE = re.compile(
+    r"^\* window (\d+) vector (\d+) start (\S+) req_rise (\S+) req_fall (\S+) end (\S+)$")
+
+
+class MeasureError(Exception):
+    """A waveform or stimulus file that can't give the figure asked of it."""
+
+
+def read_wrdata(path):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"can't read {path}: {error}") from error
+    if not header or header[0] != "time":
+        raise MeasureError(f"{path}: no wrdata header with time first")
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two data rows")
+    for number, row in enumerate(rows, start=2):
+        if len(row) != len(header):
+            raise MeasureError(f"{path}: line {number} has {len(row)} fields, not {len(header)}")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise MeasureError(f"{path}: unparsed number: {error}") from error
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: a value is not finite")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasureError(f"{path}: time does not increase")
+    return {name: data[:, column] for column, name in enumerate(header)}
+
+
+def signal(waves, name):
+    """Return one saved vector, failing if the bench did not save it."""
+    if name not in waves:
+        raise MeasureError(f"vector {name} was not saved")
+    return waves[name]
+
+
+def crossings(time, values, level, rising):
+    """Return every time that values cross level in one direction, interpolated."""
+    below = values < level
+    if rising:
+        index = np.nonzero(below[:-1] & ~below[1:])[0]
+    else:
+        index = np.nonzero(~below[:-1] & below[1:])[0]
+    v0, v1 = values[index], values[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) / (v1 - v0) * (t1 - t0)
+
+
+def first_crossing(time, values, level, rising, start, stop=math.inf):
+    """Return the first crossing inside [start, stop), or None."""
+    found = crossings(time, values, level, rising)
+    found = found[(found >= start) & (found < stop)]
+    return float(found[0]) if found.size else None
+
+
+def value_at(time, values, instant):
+    """Return values interpolated at one instant inside the record."""
+    if not time[0] <= instant <= time[-1]:
+        raise MeasureError(f"instant {instant:.4g} s is outside the record")
+    return float(np.interp(instant, time, values))
+
+
+def extreme(time, values, start, stop, pick):
+    """Return the max or min of values over [start, stop], ends interpolated."""
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([value_at(time, values, start)], values[inside],
+                             [value_at(time, values, stop)]))
+    return float(pick(points))
+
+
+def integrate(time, values, start, stop):
+    """Return the trapezoid integral of values over [start, stop]."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s is outside the record")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.concatenate(([value_at(time, values, start)], values[inside],
+                        [value_at(time, values, stop)]))
+    return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2)
+
+
+def read_windows(path):
+    """Return the handshake windows that scripts/stimulus.py wrote, times in s."""
+    windows = []
+    try:
+        with open(path) as handle:
+            for line in handle:
+                match = WINDOW_RE.match(line.strip())
+                if match:
+                    index, vector = int(match[1]), int(match[2])
+                    times = [float(value) * 1e-9 for value in match.groups()[2:]]
+                    windows.append(dict(index=index, vector=vector, start=times[0],
+                                        req_rise=times[1], req_fall=times[2], end=times[3]))
+    except OSError as error:
+        raise MeasureError(f"can't read {path}: {error}") from error
+    except ValueError as error:
+        raise MeasureError(f"{path}: garbled window line: {error}") from error
+    if not windows:
+        raise MeasureError(f"{path}: no window lines")
+    if [w["index"] for w in windows] != list(range(len(windows))):
+        raise MeasureError(f"{path}: windows are not numbered 0 to {len(windows) - 1}")
+    return windows
+
+
+def expected_word(vector):
+    """Return the expected (s, d, p) of a vector, a as the most significant bit."""
+    a, b, c = vector >> 2 & 1, vector >> 1 & 1, vector & 1
+    s = a ^ b ^ c
+    d = (a & b) | (a & c) | (b & c)
+    p = ((1 - a) & c) | (b & (1 - c)) | (a & (1 - b))
+    return s, d, p
+
+
+def word_errors(levels, vector):
+    """Count wrong rails, non-complementary pairs and odd parity in one sampled word.
+
+    levels maps each output rail (s_t, s_f, d_t, d_f, p_t, p_f) to 0 or 1.
+    """
+    errors = 0
+    expected = dict(zip("sdp", expected_word(vector)))
+    for name in "sdp":
+        true, false = levels[f"{name}_t"], levels[f"{name}_f"]
+        if true == false:
+            errors += 1
+        elif true != expected[name]:
+            errors += 1
+    if levels["s_t"] ^ levels["d_t"] ^ levels["p_t"]:
+        errors += 1
+    return errors
