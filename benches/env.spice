@@ -1,9 +1,7 @@
 * amiplan bench environment
 
-* supply the array through its shunt
-Vdd vdd_src 0 {vdd}
+* measure both supplies through their shunts
 Rshunt vdd_src vdd 10
-Vlogic vlogic_src 0 {vlogic}
 Rshunt_logic vlogic_src vlogic 10
 
 * drive the rails and req from input latches

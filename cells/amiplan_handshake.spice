@@ -75,17 +75,13 @@ Xc3 hit_term mlow rst hm vdd vss amiplan_celement
 Xc4 rep hm rst done vdd vss amiplan_celement
 
 * delay the ack margin
-XMAC1 ac1 done vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long channel, about 40 ps a stage at tt
-XMAC2 ac1 done vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long channel, about 40 ps a stage at tt
-XMAC3 ac2 ac1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long channel, about 40 ps a stage at tt
-XMAC4 ac2 ac1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long channel, about 40 ps a stage at tt
-XMAC5 ac3 ac2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long channel, about 40 ps a stage at tt
-XMAC6 ac3 ac2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long channel, about 40 ps a stage at tt
-XMAC7 ac4 ac3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long channel, about 40 ps a stage at tt
-XMAC8 ac4 ac3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long channel, about 40 ps a stage at tt
+XMAC1 ac1 done vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ two plain stages, about 60 ps at tt
+XMAC2 ac1 done vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ two plain stages, about 60 ps at tt
+XMAC3 ac2 ac1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ two plain stages, about 60 ps at tt
+XMAC4 ac2 ac1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ two plain stages, about 60 ps at tt
 
 * acknowledge once eval and the delayed done agree
-Xc2 eval ac4 rst acki vdd vss amiplan_celement
+Xc2 eval ac2 rst acki vdd vss amiplan_celement
 XMAK1 akn acki vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.10 ps=3.10 $ taper of 3 into the ack driver
 XMAK2 akn acki vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ taper of 3 into the ack driver
 XMAK3 ack akn vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ seven latch gates, the replica flops, the alarm clocks and the port wire

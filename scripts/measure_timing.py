@@ -6,14 +6,14 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from waves import (MeasureError, expected_word, extreme, first_crossing, read_windows,  # noqa: E402
-                   read_wrdata, signal)
+                   read_wrdata, signal, supply_level)
 
 PAIRS = ("s", "d", "p")
 
 
 def measure(waves, windows):
     time = signal(waves, "time")
-    vdd = float(signal(waves, "v(vdd_src)")[0])
+    vdd = supply_level(waves)
     half = vdd / 2
     req, ack, evl = signal(waves, "v(req)"), signal(waves, "v(ack)"), signal(waves, "v(xdut.eval)")
     delays, margins, fall_margins, droops, strays = [], [], [], [], []

@@ -46,6 +46,14 @@ def signal(waves, name):
     return waves[name]
 
 
+def supply_level(waves, name="v(vdd_src)"):
+    """Return the settled supply voltage, the last value of its source node."""
+    level = float(signal(waves, name)[-1])
+    if not level > 0:
+        raise MeasureError(f"{name} ends at {level} V")
+    return level
+
+
 def crossings(time, values, level, rising):
     """Return every time that values cross level in one direction, interpolated."""
     below = values < level
