@@ -5,17 +5,18 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from waves import (MeasureError, expected_word, extreme, first_crossing, read_windows,  # noqa: E402
-                   read_wrdata, signal, supply_level)
+from waves import (MeasureError, expected_word, extreme, first_crossing,  # noqa: E402
+                   handshake_windows, read_vectors, read_wrdata, signal, supply_level)
 
 PAIRS = ("s", "d", "p")
 
 
-def measure(waves, windows):
+def measure(waves, vectors):
     time = signal(waves, "time")
     vdd = supply_level(waves)
     half = vdd / 2
     req, ack, evl = signal(waves, "v(req)"), signal(waves, "v(ack)"), signal(waves, "v(xdut.eval)")
+    windows = handshake_windows(time, req, half, vectors)
     delays, margins, fall_margins, droops, strays = [], [], [], [], []
     for window in windows:
         vector, start, end = window["vector"], window["start"], window["end"]
@@ -61,7 +62,7 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         figures = measure(read_wrdata(os.path.join(folder, "timing.dat")),
-                          read_windows("benches/stim/timing.spice"))
+                          read_vectors("benches/stim/timing.state"))
     except MeasureError as error:
         print(f"measure_timing: {error}", file=sys.stderr)
         return 1

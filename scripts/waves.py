@@ -1,13 +1,8 @@
 """Waveform reading and the small measurements that the amiplan benches share."""
 
 import math
-import re
 
 import numpy as np
-
-WINDOW_RE = re.compile(
-    r"^\* window (\d+) vector (\d+) start (\S+) req_rise (\S+) req_fall (\S+) end (\S+)$")
-
 
 class MeasureError(Exception):
     """A waveform or stimulus file that can't give the figure asked of it."""
@@ -99,26 +94,50 @@ def integrate(time, values, start, stop):
     return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2)
 
 
-def read_windows(path):
-    """Return the handshake windows that scripts/stimulus.py wrote, times in s."""
-    windows = []
+def read_vectors(path):
+    """Return the vector sequence of a driver state file, in state order."""
+    vectors = []
     try:
         with open(path) as handle:
             for line in handle:
-                match = WINDOW_RE.match(line.strip())
-                if match:
-                    index, vector = int(match[1]), int(match[2])
-                    times = [float(value) * 1e-9 for value in match.groups()[2:]]
-                    windows.append(dict(index=index, vector=vector, start=times[0],
-                                        req_rise=times[1], req_fall=times[2], end=times[3]))
+                fields = line.split()
+                if not fields or fields[0].startswith("*"):
+                    continue
+                if len(fields) != 8 or fields[6] != "->":
+                    raise MeasureError(f"{path}: garbled state line: {line.strip()}")
+                state, running = int(fields[0]), fields[1]
+                bits = [field[0] for field in fields[2:5]]
+                if running == "1s" and fields[5] == "0":
+                    if state != len(vectors):
+                        raise MeasureError(f"{path}: state {state} out of order")
+                    vectors.append(int("".join(bits), 2))
     except OSError as error:
         raise MeasureError(f"can't read {path}: {error}") from error
     except ValueError as error:
-        raise MeasureError(f"{path}: garbled window line: {error}") from error
-    if not windows:
-        raise MeasureError(f"{path}: no window lines")
-    if [w["index"] for w in windows] != list(range(len(windows))):
-        raise MeasureError(f"{path}: windows are not numbered 0 to {len(windows) - 1}")
+        raise MeasureError(f"{path}: garbled state line: {error}") from error
+    if not vectors or any(not 0 <= vector <= 7 for vector in vectors):
+        raise MeasureError(f"{path}: no vectors, or one outside 0..7")
+    return vectors
+
+
+def handshake_windows(time, req, level, vectors, lead=0.5e-9):
+    """Split a record into one window a req pulse, each tagged with its vector.
+
+    A window starts lead seconds before its req rise and ends where the next
+    one starts, or at the end of the record.
+    """
+    rises = crossings(time, req, level, True)
+    falls = crossings(time, req, level, False)
+    if len(rises) != len(vectors):
+        raise MeasureError(f"req rose {len(rises)} times for {len(vectors)} vectors")
+    windows = []
+    for index, (vector, rise) in enumerate(zip(vectors, rises)):
+        end = rises[index + 1] - lead if index + 1 < len(rises) else time[-1]
+        after = falls[(falls > rise) & (falls < end)]
+        if not after.size:
+            raise MeasureError(f"handshake {index}: req never fell")
+        windows.append(dict(index=index, vector=vector, start=max(rise - lead, time[0]),
+                            req_rise=float(rise), req_fall=float(after[0]), end=float(end)))
     return windows
 
 

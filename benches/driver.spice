@@ -1,0 +1,46 @@
+* amiplan bench driver
+
+* sense ack and the start signal
+Vgo go 0 pwl(0 0 4n 0 4.01n 1)
+Ago [go] [go_digital] start_sense
+.model start_sense adc_bridge in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p
+Aack [ack] [ack_digital] ack_sense
+.model ack_sense adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
+Anack ack_digital ack_low gate_not
+.model gate_not d_inverter rise_delay=1p fall_delay=1p
+
+* step through the vectors on every ack fall
+Atie tie tie_low
+.model tie_low d_pulldown load=1f
+Asequence [tie] ack_low tie [running bit_a bit_b bit_c] sequencer
+
+* open the rails 100 ps after ack falls and raise req 300 ps later
+* The rails close 100 ps after req falls, so they stay valid through req fall.
+Aopen ack_low rails_open open_delay
+.model open_delay d_buffer rise_delay=100p fall_delay=100p
+Areq_time ack_low req_timed req_delay
+Areq [req_timed go_digital running] drive_req gate_and
+Aclose drive_req req_tail close_delay
+.model close_delay d_buffer rise_delay=1p fall_delay=100p
+Aenable_any [rails_open req_tail] enable_raw gate_or
+Aenable [enable_raw go_digital running] enable gate_and
+.model gate_and d_and rise_delay=1p fall_delay=1p
+.model gate_or d_or rise_delay=1p fall_delay=1p
+
+* form the dual-rail code
+Ana bit_a not_a gate_not
+Anb bit_b not_b gate_not
+Anc bit_c not_c gate_not
+Aat [bit_a enable] drive_a_t gate_and
+Aaf [not_a enable] drive_a_f gate_and
+Abt [bit_b enable] drive_b_t gate_and
+Abf [not_b enable] drive_b_f gate_and
+Act [bit_c enable] drive_c_t gate_and
+Acf [not_c enable] drive_c_f gate_and
+
+* feed the input latches on vlogic
+Alevel [drive_req drive_a_t drive_a_f drive_b_t drive_b_f drive_c_t drive_c_f]
++ [vdreq vda_t vda_f vdb_t vdb_f vdc_t vdc_f] driver_level
+.model driver_level dac_bridge out_low=0 out_high={vlogic} t_rise=100p t_fall=100p
+Vg_in g_in 0 {vlogic}
+Vdrst_n vdrst_n 0 pwl(0 0 3n 0 3.1n {vlogic})

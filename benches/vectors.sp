@@ -1,0 +1,24 @@
+* amiplan vectors bench
+.include cells/amiplan_and_plane.spice
+.include cells/amiplan_handshake.spice
+.include cells/amiplan.spice
+.include benches/supplies.spice
+.include benches/env.spice
+.include benches/driver.spice
+
+* hold each of the eight vectors 200 ns
+.model sequencer d_state clk_delay=10p reset_delay=10p reset_state=0
++ state_file="$ROOT/benches/stim/vectors.state"
+.model req_delay d_buffer rise_delay=400p fall_delay=200n
+
+.options klu trtol=1
+.tran 50p 1.75u 0 2n
+.control
+set nodes = ( v(vdd_src) v(req) v(ack) v(s_t) v(s_f) v(d_t) v(d_f) v(p_t) v(p_f) v(qs_t) v(qs_f) v(qd_t) v(qd_f) v(qp_t) v(qp_f) )
+save $nodes
+run
+set wr_singlescale
+set wr_vecnames
+wrdata vectors.dat $nodes
+.endc
+.end
