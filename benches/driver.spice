@@ -14,10 +14,11 @@ Atie tie tie_low
 .model tie_low d_pulldown load=1f
 Asequence [tie] ack_low tie [running bit_a bit_b bit_c] sequencer
 
-* open the rails 100 ps after ack falls and raise req 300 ps later
-* The rails close 100 ps after req falls, so they stay valid through req fall.
+* open the rails 10 ps after ack falls and raise req 200 ps later
+* This is the earliest timing that the interface allows. The rails close 100 ps
+* after req falls, so they stay valid through req fall.
 Aopen ack_low rails_open open_delay
-.model open_delay d_buffer rise_delay=100p fall_delay=100p
+.model open_delay d_buffer rise_delay=10p fall_delay=100p
 Areq_time ack_low req_timed req_delay
 Areq [req_timed go_digital running] drive_req gate_and
 Aclose drive_req req_tail close_delay

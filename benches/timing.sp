@@ -7,9 +7,9 @@
 .include benches/driver.spice
 
 * run the eight vectors back to back
-.model sequencer d_state clk_delay=10p reset_delay=10p reset_state=0
+.model sequencer d_state clk_delay=1p reset_delay=1p reset_state=0
 + state_file="$ROOT/benches/stim/timing.state"
-.model req_delay d_buffer rise_delay=400p fall_delay=300p
+.model req_delay d_buffer rise_delay=210p fall_delay=300p
 
 .options klu trtol=1
 .tran 50p 70n

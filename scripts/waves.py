@@ -123,8 +123,8 @@ def read_vectors(path):
 def handshake_windows(time, req, level, vectors, lead=0.5e-9):
     """Split a record into one window a req pulse, each tagged with its vector.
 
-    A window starts lead seconds before its req rise and ends where the next
-    one starts, or at the end of the record.
+    A window starts lead seconds before its req rise and ends at the next req
+    rise, or at the end of the record.
     """
     rises = crossings(time, req, level, True)
     falls = crossings(time, req, level, False)
@@ -132,7 +132,7 @@ def handshake_windows(time, req, level, vectors, lead=0.5e-9):
         raise MeasureError(f"req rose {len(rises)} times for {len(vectors)} vectors")
     windows = []
     for index, (vector, rise) in enumerate(zip(vectors, rises)):
-        end = rises[index + 1] - lead if index + 1 < len(rises) else time[-1]
+        end = rises[index + 1] if index + 1 < len(rises) else time[-1]
         after = falls[(falls > rise) & (falls < end)]
         if not after.size:
             raise MeasureError(f"handshake {index}: req never fell")

@@ -1,0 +1,123 @@
+"""Tests of the timing, vectors and charge measurements on synthetic records."""
+
+import os
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+import measure_charge  # noqa: E402
+import measure_timing  # noqa: E402
+import measure_vectors  # noqa: E402
+from waves import (MeasureError, crossings, expected_word, integrate, read_vectors,  # noqa: E402
+                   read_wrdata, word_errors)
+
+CASES = os.path.join(ROOT, "tests", "cases", "measures")
+
+
+def case(name):
+    return os.path.join(CASES, name)
+
+
+@pytest.mark.parametrize("record", ["timing_worst_first.dat", "timing_worst_last.dat"])
+def test_timing_known_answer_in_both_orders(record):
+    print(f"timing test: {record}")
+    figures = measure_timing.measure(read_wrdata(case(record)), read_vectors(case("timing.state")))
+    assert figures["delay_ns"] == pytest.approx(1.59, abs=1e-3)
+    assert figures["ack_margin_ps"] == pytest.approx(300, abs=1)
+    assert figures["ack_fall_margin_ps"] == pytest.approx(400, abs=1)
+    assert figures["droop_pct"] == pytest.approx(100 * 0.3 / 1.8, abs=0.01)
+    assert figures["stray_term_v"] == pytest.approx(0.1, abs=1e-6)
+
+
+def test_timing_fails_on_a_garbled_record():
+    print("timing test: garbled record")
+    with pytest.raises(MeasureError):
+        read_wrdata(case("timing_garbled.dat"))
+
+
+def test_timing_fails_when_a_vector_is_missing():
+    print("timing test: vector list longer than the record")
+    waves = read_wrdata(case("timing_worst_first.dat"))
+    with pytest.raises(MeasureError):
+        measure_timing.measure(waves, [3, 4, 5])
+    del waves["v(ack)"]
+    with pytest.raises(MeasureError):
+        measure_timing.measure(waves, [3, 4])
+
+
+def test_timing_script_prints_nothing_on_a_missing_record(tmp_path):
+    print("timing test: script on an empty folder")
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "measure_timing.py")],
+                            cwd=ROOT, env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)),
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "=" not in result.stdout
+
+
+def test_vectors_counts_a_late_rail_and_a_missing_spacer():
+    print("vectors test: p_t rises during the hold")
+    lines = []
+    errors = measure_vectors.count_errors(read_wrdata(case("vectors_late_p.dat")),
+                                          read_vectors(case("vectors.state")), lines.append)
+    # pair p at 11 and odd parity after the hold, and p_t high before ack falls
+    assert errors == 3
+    assert sum("raw after the hold" in line for line in lines) == 2
+    assert any("p_t not back at the spacer" in line for line in lines)
+    assert not any("latched" in line for line in lines)
+
+
+def test_vectors_flags_an_ack_before_req():
+    print("vectors test: ack rises before req")
+    lines = []
+    measure_vectors.count_errors(read_wrdata(case("vectors_ack_first.dat")), [7], lines.append)
+    assert any("ack rose before req" in line for line in lines)
+    assert any("ack never rose" in line for line in lines)
+
+
+def test_charge_known_answer():
+    print("charge test: known pulses")
+    figures = measure_charge.measure(read_wrdata(case("charge_known.dat")),
+                                     read_vectors(case("charge.state")))
+    assert figures["pairs"] == 2
+    assert figures["eval_charge_fc"] == pytest.approx(55, rel=1e-6)
+    assert figures["precharge_charge_fc"] == pytest.approx(40, rel=1e-6)
+    assert figures["eval_spread_pct"] == pytest.approx(100 * 10 / 55, rel=1e-6)
+    assert figures["precharge_spread_pct"] == pytest.approx(0, abs=1e-6)
+    assert figures["energy_pj"] == pytest.approx(1.8 * 95e-3, rel=1e-6)
+    assert figures["peak_spread_pct"] == pytest.approx(100 * 20 / 110, rel=1e-6)
+
+
+def test_charge_spread_picks_the_extremes_in_either_order():
+    print("charge test: spread order")
+    assert measure_charge.spread_pct([1.0, 2.0, 3.0]) == pytest.approx(100.0)
+    assert measure_charge.spread_pct([3.0, 2.0, 1.0]) == pytest.approx(100.0)
+    with pytest.raises(MeasureError):
+        measure_charge.spread_pct([0.0, 0.0])
+
+
+def test_charge_fails_on_a_repeated_pair():
+    print("charge test: a pair seen twice")
+    with pytest.raises(MeasureError):
+        measure_charge.measure(read_wrdata(case("charge_known.dat")), [0, 7, 1, 1, 1])
+
+
+def test_shared_helpers(tmp_path):
+    print("helper test: crossings, integral, words, state file")
+    import numpy as np
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    values = np.array([0.0, 2.0, 0.0, 2.0])
+    assert list(crossings(time, values, 1.0, True)) == [0.5, 2.5]
+    assert list(crossings(time, values, 1.0, False)) == [1.5]
+    assert integrate(time, values, 0.0, 2.0) == pytest.approx(2.0)
+    assert expected_word(7) == (1, 1, 0)
+    levels = dict(s_t=1, s_f=0, d_t=1, d_f=0, p_t=0, p_f=1)
+    assert word_errors(levels, 7) == 0
+    assert word_errors(levels, 0) == 2
+    broken = tmp_path / "broken.state"
+    broken.write_text("0 1s 0s 0s\n")
+    with pytest.raises(MeasureError):
+        read_vectors(str(broken))
