@@ -190,7 +190,7 @@ def main():
 
     # The alarm block is not built yet, so a raised alarm is not counted.
     for message in errors:
-        print(f"error: {message}")
+        print(f"found: {message}")
     print(f"errors = {len(errors)}")
     return 0
 

@@ -32,7 +32,7 @@ def count_errors(waves, vectors, report=print):
     def error(window, text):
         nonlocal errors
         errors += 1
-        report(f"error: handshake {window['index']} vector {window['vector']}: {text}")
+        report(f"found: handshake {window['index']} vector {window['vector']}: {text}")
 
     for window in windows:
         vector, start, end = window["vector"], window["start"], window["end"]

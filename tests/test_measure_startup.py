@@ -117,7 +117,7 @@ def test_main_prints_errors(monkeypatch, capsys):
     assert measure_startup.main() == 0
     lines = capsys.readouterr().out.splitlines()
     assert lines[-1] == "errors = 4"
-    assert sum(line.startswith("error: ") for line in lines) == 4
+    assert sum(line.startswith("found: ") for line in lines) == 4
 
 
 def test_failed_measure_prints_no_figure():

@@ -1,0 +1,159 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, in three classes (ordinary
+operation, limits and mode changes, budgets), and a second time by reading the
+plan against the specification. Each finding below has its failing case, the
+fix that the design took and the bench or run that covers it. The state column
+says whether that bench exists and passes now. The budget class was done by
+recomputing the plan's own numbers, so its figures are estimates.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, state
+   * - O1
+     - Random upsets land on nodes already low or after capture, so fewer than
+       40 of 60 change an output and no coverage figure is printed.
+     - fatal
+     - Pulses are timed within evaluate and aimed at every node class that can
+       change an output, about 96 a corner, each in its own transient.
+     - upsets bench, prints the count of output-changing pulses. Built
+       (first cut). Coverage waits for the alarm block, pending.
+   * - O2
+     - An upset on the hit row or the replica stops ack for ever while the
+       outputs stay correct.
+     - serious
+     - The hit line has a keeper on for the whole evaluate phase (XMKHIT in the
+       AND plane). No ack within 20 ns counts as a miss.
+     - upsets bench with hit line, hit_term and replica on its node list.
+       Built (first cut), coverage pending.
+   * - O3
+     - dfxtp_1 setup (0.12 ns rising, 0.35 ns falling at ss, -40 C) against a
+       150 ps analog margin.
+     - serious
+     - Raw rails go straight into the capture flops, the SDC states their
+       arrival, and the ack margin covers the capture cell's setup.
+     - vectors errors at the output latches' Q (built, 0 errors at every
+       corner). flow_setup_slack pending with the alarm block.
+   * - O4
+     - A lighter replica hit_term gives an early ack at ff_hot.
+     - serious
+     - hit_term drives the replica gate and two dummy gates (XMDH1, XMDH2)
+       over a term's wire. Rows are ordered miss_a, m0 to m7, miss_b, hit,
+       miss_c.
+     - ack_margin and ack_margin_mismatch at ff_hot. Built.
+   * - O5
+     - A foot as large as the line gives 45 to 50% droop on the kept line.
+     - serious
+     - MOS padding (XMPAD, about 12 fF) puts C(line) above three times
+       C(foot).
+     - droop_pct printed by the timing bench at every corner (10 to 12.4% on
+       the schematic). Extracted ratio pending with the layout.
+   * - O6
+     - Rails of the next code rise while eval is still high.
+     - serious
+     - The driver raises the next code only after ack falls, and req 200 ps
+       after the rails.
+     - charge and timing benches run at the earliest legal timing. Built.
+   * - O7
+     - Output wire coupling depends on the vector.
+     - minor
+     - vss shields between output pairs, so every output wire couples to vss.
+     - charge spread rows. Built on estimated wire loads.
+   * - L1
+     - An upset on the hit line deadlocks the handshake.
+     - serious
+     - As O2, with the miss lines on the upsets node list. A timeout was
+       rejected because its bypass could give an early ack.
+     - upsets bench, a hang is listed as a miss. Built (first cut).
+   * - L2
+     - Power-up can start mid-handshake, with C1 or C2 at 1.
+     - serious
+     - rst_n resets every C-element through a vdd-domain inverter. Reset
+       clears the stored node itself, not only the output.
+     - startup bench, power-up and the four stored C1 and C2 states. Built,
+       0 errors at every corner. Alarm arming pending with the alarm block.
+   * - L3
+     - Check logic in front of the capture flops gives negative setup slack.
+     - serious
+     - Raw capture at ack rise, the check after the flops, a sticky register
+       clocked at ack fall.
+     - flow_setup_slack and a logic-bench case. Pending with the alarm block.
+       The crossing run (vlogic 1.62 V with vdd 1.98 V) is pending.
+   * - L4
+     - Upsets after ack rise are not counted.
+     - serious
+     - The alarm captures again at req fall, and the bench counts every pulse
+       that moves a rail across vdd/2 before req falls.
+     - upsets bench, pulses over the whole evaluate phase. Built (first cut).
+   * - L5
+     - The replica precharges early, so ack falls before the outputs reach the
+       spacer.
+     - serious
+     - As O4, plus an ack-fall path that waits for the replica, hit_term low
+       and every miss line high.
+     - ack_fall_margin_ps in the timing bench (500 to 1146 ps on the
+       schematic), and the spacer check of the vectors bench. Mismatch at
+       ss_cold and sf_cold runs with ack_margin_mismatch.
+   * - B1
+     - CI CPU time passes 2 hours at 20 to 60 s for each short run.
+     - serious
+     - A CPU budget for each bench, measured and kept in the README.
+     - CPU time a run in the README. Built.
+   * - B2
+     - A miss row with a vdd gate falls 30% faster than a rail-driven minterm
+       line at a supply crossing.
+     - serious
+     - Miss rows pull down on both rails of one input, and release waits for
+       all three.
+     - timing bench stray_term_v. The crossing runs are pending.
+
+Second review
+-------------
+
+These cases came from reading the plan against the specification, with
+nothing simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by, state
+   * - 1
+     - The check after the 200 ns hold reads latches that closed at ack rise,
+       so a column that leaks away during the hold is never seen.
+     - The vectors bench checks the raw output rails at the end of the hold
+       and just before ack falls, and uses the latches' Q only for the
+       captured word.
+     - vectors and vectors_hot. Fixed, 0 errors at tt and 125 C.
+   * - 2
+     - Capture at two instants misses an upset that recovers between them, so
+       95% coverage is out of reach.
+     - The alarm must also set asynchronously on a pair at 11 during evaluate
+       or at 00 between ack rise and req fall, with identical input buffers on
+       every rail.
+     - Not built yet. The upsets bench prints sampled_pct, the share that two
+       samples would catch, as a preview. Pending.
+   * - 3
+     - Ack fall ignores the slowed terms, and no bench runs the fastest legal
+       handshake.
+     - Ack fall waits for hit_term low (C-element Xc3). The driver raises new
+       rails 10 ps after ack falls and req 200 ps later.
+     - timing and charge at every corner. Fixed.
+   * - 4
+     - No constraint covers the alarm path from req fall to ack fall.
+     - The SDC must bound that path by the shortest measured req-fall to
+       ack-fall time, including vdd 1.98 V with vlogic 1.62 V.
+     - Not built yet, pending with the alarm block and its flow.

@@ -1,0 +1,70 @@
+Design failures
+===============
+
+Each entry is a failure seen in simulation while the array was built, with its
+cause and the fix that closed it.
+
+Slow first handshake
+--------------------
+
+Symptom
+   The first whole-array run at tt gave 1.42 ns from req to the last output
+   and 860 ps of ack margin, against budgets of 0.7 ns and 300 ps. The fall of
+   each C-element took about 400 ps, so req fall to ack fall was 2.9 ns.
+
+Cause
+   The C-element stacks (0.42 um NMOS, 0.84 um PMOS) were barely stronger than
+   the long-channel keeper, and eval and eval_b each passed through a NOR and
+   two inverters.
+
+Fix
+   The stacks were widened to 1.0 um NMOS and 2.0 um PMOS, and eval and eval_b
+   are now driven by sized NOR gates. The ack margin chain was cut from four
+   long-channel stages to two plain ones. At tt the delay is now 1.08 ns and
+   the ack margin 550 ps.
+
+Reset left C1 set
+-----------------
+
+Symptom
+   The startup bench, with C1 stored at 1, needed 0.6 to 1.4 ns of reset to
+   clear it (worst at ss_cold and sf_cold). A 0.3 ns reset left C1 set and eval
+   rose without a request.
+
+Cause
+   Reset only forced the C-element output low through its NOR. The stored node
+   yb was left to the weak keeper.
+
+Fix
+   Reset now pulls yb high directly through a PMOS (XMCLR) driven by a local
+   reset inverter. The startup bench gives 0 errors at every corner.
+
+Bench driver stopped by the co-simulation
+-----------------------------------------
+
+Symptom
+   A Verilog bench driver in d_cosim with Icarus printed "time reversal in
+   Icarus Shim VPI" errors whenever ngspice rejected a time step, and such
+   errors void a run. A Verilator build of the same driver hung.
+
+Cause
+   The Icarus shim cannot step back in time after ngspice retries a step.
+
+Fix
+   The driver is now made of XSPICE digital primitives (benches/driver.spice)
+   with a d_state sequencer, which take part in step rejection. Its timing
+   matched the Icarus driver within 10 ps.
+
+Timing windows cut the ack fall
+-------------------------------
+
+Symptom
+   At ff_hot with the earliest legal timing, the timing bench reported that
+   ack had no full pulse.
+
+Cause
+   Each handshake window ended 0.5 ns before the next req rise, but the next
+   req now rises only about 0.5 ns after ack falls.
+
+Fix
+   A window now ends at the next req rise.
