@@ -9,10 +9,13 @@ Aack [ack] [ack_digital] ack_sense
 Anack ack_digital ack_low gate_not
 .model gate_not d_inverter rise_delay=1p fall_delay=1p
 
-* step through the vectors on every ack fall
+* step through the vectors on every ack fall after the start
+* The start itself steps from the idle state 0 to the first vector, and an ack
+* glitch while vdd ramps is ignored.
 Atie tie tie_low
 .model tie_low d_pulldown load=1f
-Asequence [tie] ack_low tie [running bit_a bit_b bit_c] sequencer
+Astep [ack_low go_digital] step gate_and
+Asequence [tie] step tie [running bit_a bit_b bit_c] sequencer
 
 * open the rails 10 ps after ack falls and raise req 200 ps later
 * This is the earliest timing that the interface allows. The rails close 100 ps

@@ -108,7 +108,7 @@ def read_vectors(path):
                 state, running = int(fields[0]), fields[1]
                 bits = [field[0] for field in fields[2:5]]
                 if running == "1s" and fields[5] == "0":
-                    if state != len(vectors):
+                    if state != len(vectors) + 1:
                         raise MeasureError(f"{path}: state {state} out of order")
                     vectors.append(int("".join(bits), 2))
     except OSError as error:
