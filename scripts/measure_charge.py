@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from waves import (MeasureError, extreme, handshake_windows, integrate,  # noqa: E402
-                   read_vectors, read_wrdata, signal, supply_level)
+                   print_figures, signal, supply_level)
 
 SHUNT_OHM = 10.0
 LEAD_S = 0.1e-9
@@ -59,16 +59,7 @@ def measure(waves, vectors):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        figures = measure(read_wrdata(os.path.join(folder, "charge.dat")),
-                          read_vectors("benches/stim/charge.state"))
-    except MeasureError as error:
-        print(f"measure_charge: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures("measure_charge", measure, "charge.dat", "benches/stim/charge.state")
 
 
 if __name__ == "__main__":

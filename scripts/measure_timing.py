@@ -6,7 +6,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from waves import (MeasureError, expected_word, extreme, first_crossing,  # noqa: E402
-                   handshake_windows, read_vectors, read_wrdata, signal, supply_level)
+                   handshake_windows, print_figures, signal, supply_level)
 
 PAIRS = ("s", "d", "p")
 
@@ -59,16 +59,7 @@ def measure(waves, vectors):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        figures = measure(read_wrdata(os.path.join(folder, "timing.dat")),
-                          read_vectors("benches/stim/timing.state"))
-    except MeasureError as error:
-        print(f"measure_timing: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures("measure_timing", measure, "timing.dat", "benches/stim/timing.state")
 
 
 if __name__ == "__main__":

@@ -1,6 +1,8 @@
 """Waveform reading and the small measurements that the amiplan benches share."""
 
 import math
+import os
+import sys
 
 import numpy as np
 
@@ -166,3 +168,16 @@ def word_errors(levels, vector):
     if levels["s_t"] ^ levels["d_t"] ^ levels["p_t"]:
         errors += 1
     return errors
+
+
+def print_figures(script, measure, record, states):
+    """Run one bench measurement on its record and print its figures, or fail."""
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures = measure(read_wrdata(os.path.join(folder, record)), read_vectors(states))
+    except MeasureError as error:
+        print(f"{script}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
