@@ -41,6 +41,8 @@ for every device size beside the device.
 | rst_n | in | Active-low reset of the handshake |
 | vdd vss | supply | Array supply and ground |
 
+The alarm output and its vlogic supply will join these ports with the alarm block.
+
 The rails must be set at least 200 ps before req rises and held until req falls. They return
 to the spacer after req falls, and rise to the next code only after ack has fallen.
 
