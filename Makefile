@@ -11,9 +11,9 @@ build:
 	@echo "build: the transistor benches need nothing built"
 
 stimulus:
-	$(PYTHON) scripts/stimulus.py --states --out benches/stim/timing.state
-	$(PYTHON) scripts/stimulus.py --states --out benches/stim/vectors.state
-	$(PYTHON) scripts/stimulus.py --states --pairs --out benches/stim/charge.state
+	$(PYTHON) scripts/stimulus.py --out benches/stim/timing.state
+	$(PYTHON) scripts/stimulus.py --out benches/stim/vectors.state
+	$(PYTHON) scripts/stimulus.py --pairs --out benches/stim/charge.state
 
 typical: build
 	signoff sim $(CONFIG) vectors timing --corner tt --samples 0
