@@ -5,7 +5,9 @@ The plan was reviewed before any circuit was drawn, in three classes (ordinary
 operation, limits and mode changes, budgets), and a second time by reading the
 plan against the specification. Each finding below has its failing case, the
 fix that the design took and the bench or run that covers it. The state column
-says whether that bench exists and passes now. The budget class was done by
+says whether that bench exists and passes now. Its figures are from the full
+signoff run in CI at commit ce2c156, on the schematic with estimated wire
+loads. The budget class was done by
 recomputing the plan's own numbers, so its figures are estimates.
 
 First review

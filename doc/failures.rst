@@ -8,7 +8,7 @@ Slow first handshake
 --------------------
 
 Symptom
-   The first whole-array run at tt gave 1.42 ns from req to the last output
+   The first whole-array timing run at tt, on the schematic, gave 1.42 ns from req to the last output
    and 860 ps of ack margin, against budgets of 0.7 ns and 300 ps. The fall of
    each C-element took about 400 ps, so req fall to ack fall was 2.9 ns.
 
@@ -20,14 +20,14 @@ Cause
 Fix
    The stacks were widened to 1.0 um NMOS and 2.0 um PMOS, and eval and eval_b
    are now driven by sized NOR gates. The ack margin chain was cut from four
-   long-channel stages to two plain ones. At tt the delay is now 1.08 ns and
-   the ack margin 550 ps.
+   long-channel stages to two plain ones. The timing bench at tt on the
+   schematic now gives 1.07 ns of delay and 550 ps of ack margin.
 
 Reset left C1 set
 -----------------
 
 Symptom
-   The startup bench, with C1 stored at 1, needed 0.6 to 1.4 ns of reset to
+   The startup bench on the schematic, with C1 stored at 1, needed 0.6 to 1.4 ns of reset to
    clear it (worst at ss_cold and sf_cold). A 0.3 ns reset left C1 set and eval
    rose without a request.
 
