@@ -15,7 +15,8 @@
 .tran 50p 520n
 .control
 set nodes = ( v(vdd_src) v(vdd) v(req) v(ack) )
-save $nodes
+save $nodes v(done)
+stop when v(done) > 0.5
 run
 set wr_singlescale
 set wr_vecnames

@@ -48,3 +48,14 @@ Alevel [drive_req drive_a_t drive_a_f drive_b_t drive_b_f drive_c_t drive_c_f]
 .model driver_level dac_bridge out_low=0 out_high={vlogic} t_rise=100p t_fall=100p
 Vg_in g_in 0 {vlogic}
 Vdrst_n vdrst_n 0 pwl(0 0 3n 0 3.1n {vlogic})
+
+* flag the end of the vector list
+* The decks stop at done, 1 ns after the last ack fall. The start is delayed
+* first, so the idle state before the first step does not read as the end.
+Ago_late go_digital go_late done_delay
+Astopped running stopped gate_not
+Adone_raw [stopped go_late] done_raw gate_and
+Adone_late done_raw done_late done_delay
+.model done_delay d_buffer rise_delay=1n fall_delay=1n
+Adone [done_late] [done] done_level
+.model done_level dac_bridge out_low=0 out_high=1 t_rise=10p t_fall=10p

@@ -159,3 +159,80 @@ nothing simulated.
      - The SDC must bound that path by the shortest measured req-fall to
        ack-fall time, including vdd 1.98 V with vlogic 1.62 V.
      - Not built yet, pending with the alarm block and its flow.
+
+Review of the alarm redesign, layout and budgets
+------------------------------------------------
+
+The plan was reviewed again after the first landing, when the alarm block was
+redesigned and the AND-plane layout and the CPU budgets were planned. Its
+findings are below. R1 to R3 belong to the alarm block and stay pending until
+it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, state
+   * - R1
+     - A sticky register clocked at ack fall cannot take the word check in
+       time. Its path takes about 2 ns at the slow Liberty corner, while ack
+       stays high for 1.28 ns at ff_hot, so setup slack is about -0.75 ns.
+     - fatal
+     - The sticky register takes the check at the next ack rise, which gives
+       the path a whole handshake.
+     - flow_setup_slack at the slow corner, and a logic-bench case with an
+       invalid word in the last handshake before a clean one. Pending with
+       the alarm block.
+   * - R2
+     - A pulse on the kept line before release leaves every rail at 00, and
+       only the word capture sees it, later than the next req.
+     - serious
+     - A catch counts up to the following handshake's ack rise plus the
+       sticky register's clock-to-output time.
+     - upsets bench, with a clean handshake after each pulse. Pending with
+       the alarm block.
+   * - R3
+     - Output glitches of 26 to 58 fC over 100 to 200 ps hold a rail past
+       threshold for under 150 ps, too short for a flip-flop clock or set
+       pin of this library.
+     - serious
+     - The asynchronous detectors are gates and set-dominant latches,
+       cleared only while req is low.
+     - coverage_pct at every corner and the narrowest glitch caught at
+       ss_cold. Pending with the alarm block.
+   * - R4
+     - The bench budgets could not close. 23 minutes of CPU went outside
+       the benches' transients, and the timing runs cannot reach 15 s by
+       stopping sooner.
+     - serious
+     - Budgets are set from measured figures (about 170 minutes of CPU, 30
+       minutes on 8 cores). The timing, vectors and charge runs stop 1 ns
+       after the last ack fall.
+     - CPU a run in the README and the CI time of each landing.
+   * - R5
+     - Twelve identical rows give 168 devices against the plane's 171, so
+       LVS fails, and dropping the hit keeper brings back the deadlock of L1.
+     - serious
+     - The hit row carries its keeper and the two hit_term dummies as the
+       one stated exception to identical rows.
+     - LVS of signoff/and_plane.toml.
+
+The review also had minor findings, each fixed in the plan:
+
+- The 73% preview of two captures was for capture at ack rise and at req
+  fall, not at ack rise alone.
+- A mismatch sweep over 8 of the 64 pairs is not the specification's spread,
+  so `make mismatch` runs the whole charge deck.
+- Every bench loads the output rails with the alarm's real gates. Until the
+  alarm block exists, two dfxtp_1 inputs stand for them.
+- The flow's port buffering and clock-tree building are set deliberately in
+  the flow script (pending with the flow).
+- At vlogic 1.98 V with vdd 1.62 V, a glitch that passes vdd/2 may stay below
+  the alarm's threshold. The upsets crossing runs measure it (pending with
+  the alarm block).
+- The measured req-fall to ack-fall times (1.28 to 2.73 ns) replace the
+  plan's targets in the budget table.
