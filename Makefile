@@ -1,14 +1,17 @@
 # amiplan
 
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/amiplan.toml
 
-.PHONY: all build stimulus typical test check clean
+.PHONY: all build layout stimulus typical test check clean
 
 all: build
 
-build:
-	@echo "build: the transistor benches need nothing built"
+build: layout
+
+layout:
+	$(PYTHON_EXE) layout/and_plane.py build/gds/amiplan_and_plane.gds
 
 stimulus:
 	$(PYTHON) scripts/stimulus.py --out benches/stim/timing.state

@@ -19,7 +19,7 @@ PINS = {"met1": (68, 16), "met2": (69, 16)}
 TEXTS = {"met1": (68, 5), "met2": (69, 5)}
 
 ROW_HEIGHT = 3550
-ROW_WIDTH = 14800
+ROW_WIDTH = 16200
 N_BOTTOM, P_BOTTOM = 500, 1940
 VSS_RAIL, VDD_RAIL = (70, 400), (3120, 3480)
 VSS_CONTACT, VDD_CONTACT = 235, 3300
@@ -31,9 +31,12 @@ STRIPS = (1615, 2115, 2615)
 
 RAIL_PITCH = 460
 VDD_STRAP = 330
-BUNDLE = ("vss", "a_t", "a_f", "b_t", "b_f", "c_t", "c_f")
-RAIL_X = {name: VDD_STRAP + RAIL_PITCH * (k + 1) for k, name in enumerate(BUNDLE)}
-RAIL_X.update(vdd=VDD_STRAP, eval=RAIL_X["c_f"] + RAIL_PITCH)
+# A vss shield on each side of every pair gives both rails of a pair the
+# same neighbours and keeps eval off the c pair.
+BUNDLE = ("vss", "a_t", "a_f", "vss", "b_t", "b_f", "vss", "c_t", "c_f", "vss")
+SHIELDS = [VDD_STRAP + RAIL_PITCH * (k + 1) for k, name in enumerate(BUNDLE) if name == "vss"]
+RAIL_X = {name: VDD_STRAP + RAIL_PITCH * (k + 1) for k, name in enumerate(BUNDLE) if name != "vss"}
+RAIL_X.update(vdd=VDD_STRAP, vss=SHIELDS[0], eval=SHIELDS[-1] + RAIL_PITCH)
 
 # rows top to bottom, with the rail or vss on the gates in0 in1 in2
 ROWS = (
@@ -134,15 +137,17 @@ def draw_row(layout):
     box("met1", 0, VSS_RAIL[0], ROW_WIDTH, VSS_RAIL[1])
     box("met1", 0, VDD_RAIL[0], ROW_WIDTH, VDD_RAIL[1])
     box("nwell", 0, 1740, ROW_WIDTH, ROW_HEIGHT)
-    for x in RAIL_X.values():
+    for x in {*RAIL_X.values(), *SHIELDS}:
         box("met2", x - 130, 0, x + 130, ROW_HEIGHT)
     row.via(RAIL_X["vdd"], VDD_CONTACT)
-    row.via(RAIL_X["vss"], VSS_CONTACT)
+    for x in SHIELDS:
+        row.via(x, VSS_CONTACT)
 
     # pulldowns, foot switch and line contact
     # The foot region between in2 and the foot switch is long, so that the
     # precharge device above the foot switch clears the in2 gate's poly.
-    chain, chain_end = row.fet(1940, N_BOTTOM, 840, [
+    chain_x = RAIL_X["eval"] - 2070
+    chain, chain_end = row.fet(chain_x, N_BOTTOM, 840, [
         (285, 145), 150, (280, 140), 150, (280, 140), 150, (700, 140), 150, (490, 345)])
     vss0, in0, foot1, in1, vss2, in2, foot3, eval_x, line_x = chain
     assert eval_x == RAIL_X["eval"]
@@ -158,13 +163,15 @@ def draw_row(layout):
     mcon(pre[0], VDD_CONTACT)
 
     # gates to the strips under the input rails
+    # Every gate line runs up to the top strip whichever strip it contacts,
+    # so the rails of a pair carry the same poly in the miss rows too.
     for gate, strip in zip((in0, in1, in2), STRIPS):
-        box("poly", gate - 75, n_top, gate + 75, strip)
+        box("poly", gate - 75, n_top, gate + 75, STRIPS[-1] + 165)
         row.poly_contact(gate, strip, across=False)
         row.square("mcon", gate, strip, 85)
     box("npc", in0 - 185, STRIPS[0] - 185, in2 + 185, STRIPS[2] + 185)
     for strip in STRIPS:
-        box("met1", RAIL_X["vss"] - 160, strip - 130, RAIL_X["c_f"] + 160, strip + 130)
+        box("met1", SHIELDS[0] - 160, strip - 130, SHIELDS[-1] + 160, strip + 130)
 
     # foot bus below the pulldowns
     pdis, pdis_end = row.fet(chain_end + 270, N_BOTTOM, 420, [(285, 145), 150, (285, 140)])
@@ -277,7 +284,7 @@ def draw_row(layout):
             row.square("mcon", x + 205, y, 85)
 
     # implants over the device rows
-    box("nsdm", 1940 - 125, N_BOTTOM - 125, inv_x + 535 + 125, n_top + 125)
+    box("nsdm", chain_x - 125, N_BOTTOM - 125, inv_x + 535 + 125, n_top + 125)
     box("psdm", eval_x - 360 - 125, P_BOTTOM - 125, inv_p_end + 125, p_top + 125)
 
     places = dict(line=line_x, eval_b=eval_b, foot=foot_p, vss=vss_p, release=gate_release,
