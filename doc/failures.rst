@@ -1,8 +1,8 @@
 Design failures
 ===============
 
-Each entry is a failure seen in simulation while the array was built, with its
-cause and the fix that closed it.
+Each entry is a failure seen in simulation or in the layout checks while the
+array was built, with its cause and the fix that closed it.
 
 Slow first handshake
 --------------------
@@ -68,3 +68,55 @@ Cause
 
 Fix
    A window now ends at the next req rise.
+
+Poly notches at the wide gates
+------------------------------
+
+Symptom
+   The first DRC run of the drawn AND plane gave 72 poly.2 markers in KLayout
+   and 108 in Magic, two places in every row.
+
+Cause
+   Where a gate is 0.5 um long over one diffusion and 0.15 um over the other,
+   the gate contact or the bar to the second pull-up finger left a gap of 30 nm
+   (release gate) and 120 nm (inverter gate) inside the same poly shape. Both
+   decks check the notch as poly spacing.
+
+Fix
+   The poly is filled between the contact and the long part of the gate, so
+   each gate is one shape without a notch.
+
+Keeper contact beside the release gate
+--------------------------------------
+
+Symptom
+   With the notches closed, 24 poly.2 markers remained, one in every row
+   between the keeper's gate contact and the release pull-up.
+
+Cause
+   The keeper's gate contact sits in the gap between the n and p devices,
+   0.19 um across and 60 nm below the corner of the 0.5 um release gate.
+
+Fix
+   The vdd region between the release pull-up and the keeper is 30 nm longer,
+   which moves the keeper and everything to its right. Both decks are clean.
+
+Unequal rail pairs in the extracted plane
+-----------------------------------------
+
+Symptom
+   The first extraction gave a_t 15.2 fF of wiring against 15.5 fF on a_f, and
+   c_f coupled 4.4 fF to eval while c_t did not couple to eval at all.
+
+Cause
+   The six input rails were neighbours in one bundle. The outer rail of a pair
+   saw vss or eval on one side and the inner one saw a rail of the next pair,
+   so the two rails of a pair did not carry the same load. The miss rows also
+   contact a pair on two different strips, and the gate lines up to the strips
+   had different lengths.
+
+Fix
+   A vss shield now runs on each side of every pair, and every gate line under
+   the bundle runs up to the top strip. The rails of a pair now differ by about
+   0.2 fF (1.1%), which comes from the strip heights of the miss rows, and the
+   eight minterm rows extract to the same line, foot and term capacitance.

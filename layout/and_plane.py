@@ -97,8 +97,10 @@ class Drawing:
         """Draw one diffusion strip of FETs from x, bottom edge at y.
 
         items alternate source/drain regions (length, contact offset from the
-        region's left edge or None) and gates (length). Returns the x of every
-        contact and gate centre, in order, and the strip's right edge.
+        region's left edge or None) and gates (length). A contacted end region
+        is 285 long with its contact at 145, an inner one 280 with it at 140.
+        Returns the x of every contact and gate centre, in order, and the
+        strip's right edge.
         """
         centres = []
         start = x
@@ -133,7 +135,7 @@ def draw_row(layout):
     n_top = N_BOTTOM + 840
     p_top = P_BOTTOM + 840
 
-    # rails, well and implants
+    # lay the supply rails, vertical rails and well
     box("met1", 0, VSS_RAIL[0], ROW_WIDTH, VSS_RAIL[1])
     box("met1", 0, VDD_RAIL[0], ROW_WIDTH, VDD_RAIL[1])
     box("nwell", 0, 1740, ROW_WIDTH, ROW_HEIGHT)
@@ -143,7 +145,7 @@ def draw_row(layout):
     for x in SHIELDS:
         row.via(x, VSS_CONTACT)
 
-    # pulldowns, foot switch and line contact
+    # draw the pulldowns, the foot switch and its precharge device
     # The foot region between in2 and the foot switch is long, so that the
     # precharge device above the foot switch clears the in2 gate's poly.
     chain_x = RAIL_X["eval"] - 2070
@@ -151,7 +153,7 @@ def draw_row(layout):
         (285, 145), 150, (280, 140), 150, (280, 140), 150, (700, 140), 150, (490, 345)])
     vss0, in0, foot1, in1, vss2, in2, foot3, eval_x, line_x = chain
     assert eval_x == RAIL_X["eval"]
-    pre, pre_end = row.fet(eval_x - 75 - 285, P_BOTTOM, 840, [(285, 145), 150, (490, 345)])
+    pre, _ = row.fet(eval_x - 75 - 285, P_BOTTOM, 840, [(285, 145), 150, (490, 345)])
     box("poly", eval_x - 75, n_top, eval_x + 75, P_BOTTOM)
     row.poly_contact(eval_x, GAP_CONTACT)
     row.via(eval_x, GAP_CONTACT)
@@ -162,7 +164,7 @@ def draw_row(layout):
     li(pre[0], p_top - 85, VDD_CONTACT + 85)
     mcon(pre[0], VDD_CONTACT)
 
-    # gates to the strips under the input rails
+    # run the gates up to the strips under the rails
     # Every gate line runs up to the top strip whichever strip it contacts,
     # so the rails of a pair carry the same poly in the miss rows too.
     for gate, strip in zip((in0, in1, in2), STRIPS):
@@ -173,7 +175,7 @@ def draw_row(layout):
     for strip in STRIPS:
         box("met1", SHIELDS[0] - 160, strip - 130, SHIELDS[-1] + 160, strip + 130)
 
-    # foot bus below the pulldowns
+    # join the foot under the pulldowns
     pdis, pdis_end = row.fet(chain_end + 270, N_BOTTOM, 420, [(285, 145), 150, (285, 140)])
     foot_p, eval_b, vss_p = pdis
     box("li", foot1 - 85, FOOT_BUS[0], foot_p + 85, FOOT_BUS[1])
@@ -185,14 +187,14 @@ def draw_row(layout):
     mcon(vss2, N_BOTTOM + 250)
     box("met1", vss2 - 115, VSS_RAIL[0], vss2 + 115, N_BOTTOM + 395)
 
-    # foot predischarge on eval_b, with room above for the hit row's keeper
+    # contact the predischarge gate, long enough for the hit row's keeper
     box("poly", eval_b - 75, N_BOTTOM + 420, eval_b + 75, P_BOTTOM + 420 + 130)
     row.poly_contact(eval_b, GAP_CONTACT)
     row.via(eval_b, GAP_CONTACT)
     mcon(eval_b, GAP_CONTACT)
     box("met2", eval_b - 130, 0, eval_b + 130, ROW_HEIGHT)
 
-    # padding capacitance, two fingers of 0.75 um
+    # pad the line with two 0.75 um fingers
     pad, pad_end = row.fet(pdis_end + 270, N_BOTTOM, 750, [(285, 145), 1000, (280, 140), 1000, (285, 140)])
     for x in pad[0::2]:
         li(x, VSS_CONTACT - 85, N_BOTTOM + 200)
@@ -203,10 +205,10 @@ def draw_row(layout):
         li(x, LINE_TRACK - 165, LINE_TRACK + 165)
         row.square("mcon", x, LINE_TRACK, 85)
 
-    # NAND of line and release
+    # gate the line with release
     # The pull-ups are long, so the pull-down pair keeps the same gate pitch
     # with an uncontacted middle node.
-    nand_n, nand_n_end = row.fet(pad_end + 270, N_BOTTOM, 840, [(285, 145), 150, (630, None), 150, (285, 140)])
+    nand_n, _ = row.fet(pad_end + 270, N_BOTTOM, 840, [(285, 145), 150, (630, None), 150, (285, 140)])
     nand_node, gate_line, _, gate_release, vss_n = nand_n
     nand_p, nand_p_end = row.fet(gate_line - 250 - 285, P_BOTTOM, 420, [
         (285, 145), 500, (280, 140), 500, (310, 140), 150, (285, 140)])
@@ -232,7 +234,7 @@ def draw_row(layout):
         li(x, P_BOTTOM + 300, VDD_CONTACT + 85)
         mcon(x, VDD_CONTACT)
 
-    # keeper on the line, gated by the NAND
+    # keep the line from the NAND output
     box("poly", gate_keep - 75, GAP_CONTACT, gate_keep + 75, P_BOTTOM)
     row.poly_contact(gate_keep, GAP_CONTACT)
     mcon(gate_keep, GAP_CONTACT)
@@ -240,12 +242,12 @@ def draw_row(layout):
     mcon(keep_line, LINE_TRACK)
     box("met1", line_x - 115, LINE_TRACK - 130, keep_line + 115, LINE_TRACK + 130)
 
-    # nand net to the keeper and the inverter
+    # route nand to the keeper and the inverter
     mcon(nand_node, NAND_TRACK)
     box("met1", nand_node - 115, NAND_TRACK - 130, gate_keep + 130, NAND_TRACK + 130)
     box("met1", gate_keep - 130, NAND_TRACK - 130, gate_keep + 130, GAP_CONTACT + 160)
 
-    # inverter to the term: long pull-down, two pull-up fingers
+    # drive the term with a long pull-down and two pull-up fingers
     inv_x = nand_p_end + 270 + 360
     inv_n, _ = row.fet(inv_x - 250 - 285, N_BOTTOM, 420, [(285, 145), 500, (285, 140)])
     inv_p, inv_p_end = row.fet(inv_x - 75 - 285, P_BOTTOM, 840, [(285, 145), 150, (280, 140), 150, (285, 140)])
@@ -271,7 +273,7 @@ def draw_row(layout):
     mcon(inv_term_p, LINE_TRACK)
     box("met1", inv_term_p - 115, LINE_TRACK - 130, ROW_WIDTH, LINE_TRACK + 130)
 
-    # substrate and well taps at both ends
+    # tap the substrate and the well at both ends
     tap_right = inv_p_end + 270
     for x in (250, tap_right):
         box("tap", x, 130, x + 410, 380)
@@ -283,12 +285,11 @@ def draw_row(layout):
             box("li", x + 30, y - 85, x + 380, y + 85)
             row.square("mcon", x + 205, y, 85)
 
-    # implants over the device rows
+    # cover the device rows with their implants
     box("nsdm", chain_x - 125, N_BOTTOM - 125, inv_x + 535 + 125, n_top + 125)
     box("psdm", eval_x - 360 - 125, P_BOTTOM - 125, inv_p_end + 125, p_top + 125)
 
-    places = dict(line=line_x, eval_b=eval_b, foot=foot_p, vss=vss_p, release=gate_release,
-                  dummy=tap_right + 410 + 270)
+    places = dict(line=line_x, eval_b=eval_b, release=gate_release, dummy=tap_right + 410 + 270)
     return row, places
 
 
@@ -297,7 +298,7 @@ def draw_hit_extras(layout, places):
     hit = Drawing(layout, "amiplan_and_plane_hit")
     box, li = hit.box, hit.li
 
-    # keeper from vdd on eval_b, over the foot predischarge
+    # add the keeper on eval_b above the foot predischarge
     eval_b = places["eval_b"]
     keeper, _ = hit.fet(eval_b - 75 - 285, P_BOTTOM, 420, [(285, 145), 150, (285, 140)])
     line, _, vdd = keeper
@@ -306,7 +307,7 @@ def draw_hit_extras(layout, places):
     li(vdd, P_BOTTOM + 300, VDD_CONTACT + 85)
     hit.mcon(vdd, VDD_CONTACT)
 
-    # two dummy column gates on hit_term
+    # load hit_term with two dummy column gates
     dummy, dummy_end = hit.fet(places["dummy"], N_BOTTOM, 840, [
         (285, 145), 150, (280, 140), 150, (285, 140)])
     box("nsdm", places["dummy"] - 125, N_BOTTOM - 125, dummy_end + 125, N_BOTTOM + 840 + 125)
@@ -350,7 +351,7 @@ def build(path):
         if name.startswith("miss"):
             label(top, "met1", name, places["line"], y + LINE_TRACK)
 
-    # ports of the vertical rails at the top edge
+    # label the vertical rails at the top edge
     for name, x in {**RAIL_X, "eval_b": places["eval_b"], "release": places["release"]}.items():
         label(top, "met2", name, x, height - 200)
 
