@@ -1,17 +1,20 @@
 # amiplan
 
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/amiplan.toml
 CORNERS := tt ss_cold ff_hot sf_cold fs_hot
 QUICK := vectors timing startup
 SWEEPS := build/sweeps
 
-.PHONY: all build stimulus typical $(CORNERS) crossings mismatch test check clean
+.PHONY: all build layout stimulus typical $(CORNERS) crossings mismatch test check clean
 
 all: build
 
-build:
-	@echo "build: the transistor benches need nothing built"
+build: layout
+
+layout:
+	$(PYTHON_EXE) layout/and_plane.py build/gds/amiplan_and_plane.gds
 
 stimulus:
 	$(PYTHON) scripts/stimulus.py --out benches/stim/timing.state
