@@ -46,6 +46,7 @@ test:
 	$(PYTHON) -m pytest tests -q
 
 check: build test
+	signoff run signoff/and_plane.toml
 	signoff run $(CONFIG)
 
 clean:

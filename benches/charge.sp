@@ -1,5 +1,4 @@
 * amiplan charge bench
-.include cells/amiplan_and_plane.spice
 .include cells/amiplan_handshake.spice
 .include cells/amiplan.spice
 .include benches/supplies.spice

@@ -19,14 +19,10 @@ Xpt            vss term1 term2 term3 term4 term5 term6   vss eval p_t vdd vss am
 Xpf          term0   vss   vss   vss   vss   vss   vss term7 eval p_f vdd vss amiplan_or_column
 
 * estimate the wire loads at 0.1 fF/um
-* Rails cross 12 rows of 3 um. Terms cross six columns and three shields.
+* The drawn AND plane carries its own wiring, so the rails have none here and
+* eval, eval_b and release lose the 3.6 fF of its 12 rows. Terms cross six
+* columns and three shields.
 * Outputs run 30 um to the latches between vss shields, so all their coupling is to vss.
-Cwat a_t vss 3.6f
-Cwaf a_f vss 3.6f
-Cwbt b_t vss 3.6f
-Cwbf b_f vss 3.6f
-Cwct c_t vss 3.6f
-Cwcf c_f vss 3.6f
 Cwt0 term0 vss 1.8f
 Cwt1 term1 vss 1.8f
 Cwt2 term2 vss 1.8f
@@ -39,9 +35,9 @@ Cwth hit_term vss 1.8f
 Cwma miss_a vss 2f
 Cwmb miss_b vss 2f
 Cwmc miss_c vss 2f
-Cwev eval vss 8f
-Cweb eval_b vss 5.6f
-Cwrl release vss 5.6f
+Cwev eval vss 4.4f
+Cweb eval_b vss 2f
+Cwrl release vss 2f
 Cwst s_t vss 3f
 Cwsf s_f vss 3f
 Cwdt d_t vss 3f

@@ -46,7 +46,8 @@ def target(kind, vector, rng):
     if kind == "kept_line":
         return f"xdut.xand.line{vector}", -1
     if kind == "kept_foot":
-        return f"xdut.xand.xl{vector}.foot", -1
+        # name the foot as the extracted plane does, where the plane is flat
+        return f"xdut.xand.xl{vector}_foot", -1
     if kind == "discharged_line":
         return f"xdut.xand.line{rng.choice(others)}", 1
     if kind == "hit_line":
