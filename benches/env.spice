@@ -26,7 +26,7 @@ Xlrs vdrst_n g_in 0 0 vlogic vlogic qrst_n sky130_fd_sc_hd__dlxtp_1
 Rsrs qrst_n rst_n 100
 
 * array under test
-Xdut a_t a_f b_t b_f c_t c_f req ack s_t s_f d_t d_f p_t p_f rst_n vdd 0 amiplan
+Xdut a_t a_f b_t b_f c_t c_f req ack s_t s_f d_t d_f p_t p_f rst_n vdd 0 vlogic amiplan
 
 * load each output rail with the next stage
 * A dlxtn_1 closes on ack rise. Two dfxtp_1, clocked at ack rise and req fall, stand for the alarm capture flops.

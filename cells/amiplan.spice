@@ -1,9 +1,9 @@
 * amiplan array
 
-.subckt amiplan a_t a_f b_t b_f c_t c_f req ack s_t s_f d_t d_f p_t p_f rst_n vdd vss
+.subckt amiplan a_t a_f b_t b_f c_t c_f req ack s_t s_f d_t d_f p_t p_f rst_n vdd vss vlogic
 
 * sequence the array
-Xhs req ack rst_n eval eval_b release miss_a miss_b miss_c hit_term vdd vss amiplan_handshake
+Xhs req ack rst_n eval eval_b release miss_a miss_b miss_c hit_term vdd vss vlogic amiplan_handshake
 
 * decode the minterms
 Xand a_t a_f b_t b_f c_t c_f eval eval_b release

@@ -1,11 +1,18 @@
 * amiplan handshake
 
-.subckt amiplan_handshake req ack rst_n eval eval_b release miss_a miss_b miss_c hit_term vdd vss
+.subckt amiplan_handshake req ack rst_n eval eval_b release miss_a miss_b miss_c hit_term vdd vss vlogic
 
 * bring reset into the vdd domain
 * The NMOS is twice the PMOS width so a 1.62 V rst_n still reads high on a 1.98 V vdd.
 XMRP rst rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ drives four C-element reset gates
 XMRN rst rst_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ low threshold for a vlogic below vdd
+
+* hold ack and eval low from the logic supply
+* vlogic is up before vdd, so this inverter already drives both pulldowns when
+* vdd starts to ramp. The vdd-domain reset takes hold only once vdd is past
+* threshold, and until then the eval and ack drivers rise with vdd.
+XMHP hold rst_n vlogic vlogic sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ two 1 um gates, and vlogic is already up when they must be on
+XMHN hold rst_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ releases both holds together with rst at ss_cold
 
 * join req with the previous ack
 Xc1 req ack_b rst x vdd vss amiplan_celement
@@ -29,6 +36,7 @@ XMEV1 evi1 eval_b vdd vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 p
 XMEV2 eval y evi1 vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ NOR2 of eval_b and y drives eval, series PMOS for about 60 fF
 XMEV3 eval eval_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ eval_b only rises once eval is already low
 XMEV4 eval y vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ends evaluate within about 100 ps of y
+XMEVH eval hold vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeps eval near 0.1 V while a 0.5 ns vdd ramp drives the eval NOR, 0.42 um let it reach 0.3 V
 
 * detect all three miss lines low
 * Series PMOS put the NOR3 threshold low, below the interplane NAND's.
@@ -86,5 +94,6 @@ XMAK1 akn acki vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=
 XMAK2 akn acki vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ taper of 3 into the ack driver
 XMAK3 ack akn vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ seven latch gates, the replica flops, the alarm clocks and the port wire
 XMAK4 ack akn vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ seven latch gates, the replica flops, the alarm clocks and the port wire
+XMAKH ack hold vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeps ack under 0.05 V while a 0.5 ns vdd ramp drives the ack driver
 
 .ends amiplan_handshake

@@ -1,2 +1,0 @@
-* startup test runs
-* run 0 vector 6 power-up
