@@ -5,11 +5,11 @@
 .include benches/env.spice
 .include benches/stim/startup.spice
 
-* ramp vlogic, then vdd
-* With up=1 both supplies are already at full when the stored state is set.
-.param up=0 t_ramp=100n
-Vlogic vlogic_src 0 pwl(0 {up*vlogic} {t_ramp} {vlogic})
-Vdd vdd_src 0 pwl(0 {up*vdd} {t_ramp} {up*vdd} {2*t_ramp} {vdd})
+* ramp vdd with vlogic already up
+* With up=1 vdd is also at full when the stored state is set.
+.param up=0 t_ramp=1n
+Vlogic vlogic_src 0 {vlogic}
+Vdd vdd_src 0 pwl(0 {up*vdd} {t_ramp} {vdd})
 
 * store a state in C1 and C2
 * Reset is already low when the state is set, so each run shows whether reset
@@ -22,16 +22,34 @@ Vdd vdd_src 0 pwl(0 {up*vdd} {t_ramp} {up*vdd} {2*t_ramp} {vdd})
 
 .options klu trtol=1
 .control
-set nodes = ( v(vdd_src) v(vlogic_src) v(rst_n) v(req) v(ack) v(xdut.xhs.x) v(xdut.xhs.acki) v(xdut.xhs.xc1.yb) v(xdut.xhs.xc2.yb) v(a_t) v(a_f) v(b_t) v(b_f) v(c_t) v(c_f) v(s_t) v(s_f) v(d_t) v(d_f) v(p_t) v(p_f) v(qs_t) v(qs_f) v(qd_t) v(qd_f) v(qp_t) v(qp_f) )
+set nodes = ( v(vdd_src) v(vlogic_src) v(rst_n) v(req) v(ack) v(xdut.eval) v(xdut.xhs.x) v(xdut.xhs.xc1.yb) v(xdut.xhs.xc2.yb) v(a_t) v(a_f) v(b_t) v(b_f) v(c_t) v(c_f) v(s_t) v(s_f) v(d_t) v(d_f) v(p_t) v(p_f) v(qs_t) v(qs_f) v(qd_t) v(qd_f) v(qp_t) v(qp_f) )
 save $nodes
 set wr_singlescale
 set wr_vecnames
 
-* power up with reset held, then vector 6
-* The ramps need no fine steps, so this run allows 2 ns steps and leaves the
-* handshake edges to the error control. Its ack edges match a 0.5 ns run.
-tran 50p 223n 0 2n
+* power up over 1 ns with reset held, then vector 6
+* The ramps need no fine steps, so these runs cap the step at 0.5 ns (2 ns on
+* the 100 ns ramp) and leave the handshake edges to the error control.
+tran 50p 19n 0 0.5n
 wrdata startup0.dat $nodes
+destroy all
+
+* power up over 10 ns and 100 ns, each without a request
+* Each run stops just before the rails would rise, because two more handshakes
+* (about 5 s of CPU each) would take the bench over its budget. The stored
+* state (0,0) below starts from the same idle state.
+alterparam t_ramp=10n
+alterparam t_go=15n
+reset
+tran 50p 16.8n 0 0.5n
+wrdata startup1.dat $nodes
+destroy all
+
+alterparam t_ramp=100n
+alterparam t_go=105n
+reset
+tran 50p 106.8n 0 2n
+wrdata startup2.dat $nodes
 destroy all
 
 * set the supplies at full from here on
@@ -46,7 +64,7 @@ alterparam vb=0
 alterparam vc=0
 reset
 tran 50p 16n 0 0.5n
-wrdata startup1.dat $nodes
+wrdata startup3.dat $nodes
 destroy all
 
 * stored state (0,1), then vector 3
@@ -57,7 +75,7 @@ alterparam vb=1
 alterparam vc=1
 reset
 tran 50p 16n 0 0.5n
-wrdata startup2.dat $nodes
+wrdata startup4.dat $nodes
 destroy all
 
 * stored state (1,0), then vector 5
@@ -68,7 +86,7 @@ alterparam vb=0
 alterparam vc=1
 reset
 tran 50p 16n 0 0.5n
-wrdata startup3.dat $nodes
+wrdata startup5.dat $nodes
 destroy all
 
 * stored state (1,1), then vector 7
@@ -79,7 +97,7 @@ alterparam vb=1
 alterparam vc=1
 reset
 tran 50p 16n 0 0.5n
-wrdata startup4.dat $nodes
+wrdata startup6.dat $nodes
 destroy all
 .endc
 .end

@@ -6,14 +6,16 @@ import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from waves import (MeasureError, crossings, expected_word, first_crossing, read_wrdata,  # noqa: E402
-                   signal, supply_level, value_at)
+import numpy as np  # noqa: E402
+from waves import (MeasureError, crossings, expected_word, extreme, first_crossing,  # noqa: E402
+                   read_wrdata, signal, supply_level, value_at)
 
 STIMULUS = "benches/stim/startup.spice"
 RAILS = ("a_t", "a_f", "b_t", "b_f", "c_t", "c_f")
 OUTPUTS = ("s_t", "s_f", "d_t", "d_f", "p_t", "p_f")
 TAIL = 3e-9
-RUN_RE = re.compile(r"^\* run (\d+) vector (\d+) (\S.*)$")
+SETTLE = 1e-9
+RUN_RE = re.compile(r"^\* run (\d+) (?:vector (\d+)|no request) (\S.*)$")
 
 
 def ns(instant):
@@ -21,21 +23,25 @@ def ns(instant):
 
 
 def read_runs(path):
-    """Return the vector and name of each run, from the run lines of the stimulus."""
+    """Return the vector and name of each run, from the run lines of the stimulus.
+
+    A run without a request has None for its vector.
+    """
     runs = {}
     try:
         with open(path) as handle:
             for line in handle:
                 match = RUN_RE.match(line.strip())
                 if match:
-                    runs[int(match[1])] = (int(match[2]), match[3])
+                    vector = None if match[2] is None else int(match[2])
+                    runs[int(match[1])] = (vector, match[3])
     except OSError as error:
         raise MeasureError(f"can't read {path}: {error}") from error
     if not runs:
         raise MeasureError(f"{path}: no run lines")
     if sorted(runs) != list(range(len(runs))):
         raise MeasureError(f"{path}: runs are not numbered 0 to {len(runs) - 1}")
-    if any(vector > 7 for vector, _ in runs.values()):
+    if any(vector is not None and vector > 7 for vector, _ in runs.values()):
         raise MeasureError(f"{path}: a vector is outside 0..7")
     return [runs[index] for index in range(len(runs))]
 
@@ -61,42 +67,94 @@ def word_faults(levels, vector):
     return faults
 
 
+def powers_up(waves):
+    """Tell whether a record starts with vdd below half its final level."""
+    return signal(waves, "v(vdd_src)")[0] < supply_level(waves) / 2
+
+
+def reset_release(waves):
+    """Return the first rise of rst_n through vlogic/2."""
+    time = signal(waves, "time")
+    logic_half = supply_level(waves, "v(vlogic_src)") / 2
+    release = first_crossing(time, signal(waves, "v(rst_n)"), logic_half, True, time[0])
+    if release is None:
+        raise MeasureError("rst_n never rises")
+    return release
+
+
+def ramp_name(waves):
+    """Name the vdd ramp of a power-up record by its 0 to 100% time, as in 10ns."""
+    time = signal(waves, "time")
+    vdd = signal(waves, "v(vdd_src)")
+    level = supply_level(waves)
+    low = first_crossing(time, vdd, 0.1 * level, True, time[0])
+    high = first_crossing(time, vdd, 0.9 * level, True, time[0])
+    if low is None or high is None:
+        raise MeasureError("vdd_src does not ramp through 10% and 90% of its level")
+    return f"{(high - low) / 0.8 * 1e9:.3g}ns".replace(".", "p")
+
+
+def reset_peaks(waves):
+    """Return the highest ack and eval from the start of a record until reset releases."""
+    time = signal(waves, "time")
+    release = reset_release(waves)
+    return tuple(extreme(time, signal(waves, name), time[0], release, np.max)
+                 for name in ("v(ack)", "v(xdut.eval)"))
+
+
 def check_run(waves, vector):
     """Return one message for each error of one run."""
     time = signal(waves, "time")
     half = supply_level(waves) / 2
     logic_half = supply_level(waves, "v(vlogic_src)") / 2
-    rst_n, req, ack = (signal(waves, f"v({name})") for name in ("rst_n", "req", "ack"))
+    req, ack = (signal(waves, f"v({name})") for name in ("req", "ack"))
     c1 = signal(waves, "v(xdut.xhs.x)")
     end = time[-1]
 
     # find the stimulus edges
-    release = first_crossing(time, rst_n, logic_half, True, time[0])
-    if release is None:
-        raise MeasureError("rst_n never rises")
+    release = reset_release(waves)
     req_rises = crossings(time, req, logic_half, True)
     req_falls = crossings(time, req, logic_half, False)
-    if req_rises.size != 1 or req_falls.size != 1 or req_falls[0] < req_rises[0]:
-        raise MeasureError(f"req has {req_rises.size} rises and {req_falls.size} falls, "
-                           "not one pulse")
-    req_rise, req_fall = req_rises[0], req_falls[0]
-    if release > req_rise:
-        raise MeasureError("rst_n rises after req")
-    if end - req_fall < TAIL:
-        raise MeasureError(f"record stops {ns(end - req_fall)} after req falls, too soon for ack")
+    if vector is None:
+        if req_rises.size or req_falls.size or req[0] > logic_half:
+            raise MeasureError("req moves or is high in a run without a request")
+        if end - release < SETTLE:
+            raise MeasureError(f"record stops {ns(end - release)} after reset releases, "
+                               "too soon to see the idle state")
+        req_rise = end
+    else:
+        if req_rises.size != 1 or req_falls.size != 1 or req_falls[0] < req_rises[0]:
+            raise MeasureError(f"req has {req_rises.size} rises and {req_falls.size} falls, "
+                               "not one pulse")
+        req_rise, req_fall = req_rises[0], req_falls[0]
+        if release > req_rise:
+            raise MeasureError("rst_n rises after req")
+        if end - req_fall < TAIL:
+            raise MeasureError(f"record stops {ns(end - req_fall)} after req falls, "
+                               "too soon for ack")
 
-    # check that the rails carry the run's vector
-    for rail, level in rail_levels(vector).items():
-        if (value_at(time, signal(waves, f"v({rail})"), req_rise) > logic_half) != bool(level):
-            raise MeasureError(f"rail {rail} disagrees with vector {vector} at req rise")
+        # check that the rails carry the run's vector
+        for rail, level in rail_levels(vector).items():
+            if (value_at(time, signal(waves, f"v({rail})"), req_rise) > logic_half) != bool(level):
+                raise MeasureError(f"rail {rail} disagrees with vector {vector} at req rise")
 
     errors = []
     rises = crossings(time, ack, half, True)
     falls = crossings(time, ack, half, False)
 
+    # hold ack below the logic threshold while vdd comes up
+    # A stored-state run starts with ack set on purpose, so only a power-up
+    # run is held to this.
+    if powers_up(waves):
+        if ack[0] > logic_half:
+            errors.append("ack starts above vlogic/2 while rst_n is low")
+        for instant in crossings(time, ack, logic_half, True):
+            if instant < release:
+                errors.append(f"ack crosses vlogic/2 at {ns(instant)} while rst_n is low")
+
     # look for edges before req
     # Ack may fall during reset, which clears a stored ack, but any other ack
-    # edge before req rises is spurious.
+    # edge before req rises, or in a run without a request, is spurious.
     for instant in rises[rises < req_rise]:
         errors.append(f"ack rises at {ns(instant)} without a req")
     for instant in falls[(falls >= release) & (falls < req_rise)]:
@@ -108,7 +166,10 @@ def check_run(waves, vector):
             errors.append(f"C1 sets at {ns(instant)} without a req")
     for name in OUTPUTS:
         if value_at(time, signal(waves, f"v({name})"), req_rise) > half:
-            errors.append(f"{name} is off the spacer when req rises")
+            errors.append(f"{name} is off the spacer when "
+                          + ("the record ends" if vector is None else "req rises"))
+    if vector is None:
+        return errors
 
     # count the handshake edges
     rises = rises[(rises >= req_rise) & (rises <= end)]
@@ -143,15 +204,11 @@ def check_run(waves, vector):
 def notes(waves):
     """Describe how reset brought the array from its start, for the log."""
     time = signal(waves, "time")
-    vdd = signal(waves, "v(vdd_src)")
     half = supply_level(waves) / 2
-    release = first_crossing(time, signal(waves, "v(rst_n)"),
-                             supply_level(waves, "v(vlogic_src)") / 2, True, time[0])
-    before = time < release
-    if vdd[0] < half:
-        ack = signal(waves, "v(ack)")[before].max()
+    if powers_up(waves):
+        before = time < reset_release(waves)
         rails = max(signal(waves, f"v({name})")[before].max() for name in OUTPUTS)
-        return [f"ack peaks at {ack:.3f} V and the outputs at {rails:.3f} V before reset releases"]
+        return [f"the outputs peak at {rails:.3f} V before reset releases"]
     found = []
     for node in ("xc1", "xc2"):
         inverted = signal(waves, f"v(xdut.xhs.{node}.yb)")
@@ -163,27 +220,40 @@ def notes(waves):
 
 
 def measure(folder, stimulus):
-    """Return every error message over the runs that the stimulus lists."""
+    """Return every error message over the runs that the stimulus lists, and the
+    reset peaks of each power-up run by name."""
     runs = read_runs(stimulus)
     if os.path.exists(os.path.join(folder, f"startup{len(runs)}.dat")):
         raise MeasureError(f"{folder} holds a record of run {len(runs)}, "
                            f"which {stimulus} does not list")
     errors = []
+    figures = {}
     for index, (vector, name) in enumerate(runs):
-        label = f"run {index} {name}, vector {vector}"
+        label = f"run {index} {name}" + ("" if vector is None else f", vector {vector}")
         waves = read_wrdata(os.path.join(folder, f"startup{index}.dat"))
         found = check_run(waves, vector)
         print(f"{label}: {len(found)} errors")
         for note in notes(waves):
             print(f"{label}: {note}")
         errors += [f"{label}: {message}" for message in found]
-    return errors
+
+        # keep the reset peaks of a power-up run
+        if powers_up(waves):
+            ramp = ramp_name(waves)
+            if f"ack_reset_peak_{ramp}_v" in figures:
+                raise MeasureError(f"two power-up runs have a {ramp} ramp")
+            ack, evaluate = reset_peaks(waves)
+            figures[f"ack_reset_peak_{ramp}_v"] = ack
+            figures[f"eval_reset_peak_{ramp}_v"] = evaluate
+    if not figures:
+        raise MeasureError(f"{stimulus} lists no power-up run")
+    return errors, figures
 
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        errors = measure(folder, STIMULUS)
+        errors, figures = measure(folder, STIMULUS)
     except MeasureError as error:
         print(f"measure_startup: {error}", file=sys.stderr)
         return 1
@@ -191,6 +261,8 @@ def main():
     # The alarm block is not built yet, so a raised alarm is not counted.
     for message in errors:
         print(f"found: {message}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
     print(f"errors = {len(errors)}")
     return 0
 
