@@ -61,11 +61,45 @@ Every crossing meets the delay and ack margin rows, and no term other than the
 kept one rose above 12 mV, so release tracks the rails at both supply
 crossings.
 
-At vlogic 1.98 V with vdd 1.62 V, ack rose above vdd/2 for about 250 ps while
-the bench's 0.5 ns vdd ramp was under way and rst_n was low. The first run
-stepped the bench driver past its first vector on that edge. The driver now
-ignores ack until its start signal, and the run above is clean. The startup
-bench, which ramps vdd over 100 ns, gave 0 errors at this crossing, at
-vlogic 1.62 V with vdd 1.98 V (ss_cold) and at ff with 1.98 V and -40 C, so
-the glitch needs a supply edge far faster than a real ramp. The vectors,
-charge and upsets benches have not been run at the crossings.
+At vlogic 1.98 V with vdd 1.62 V, ack rose above vdd/2 for about 250 ps
+while the bench's 0.5 ns vdd ramp was under way and rst_n was low. The first
+run stepped the bench driver past its first vector on that edge. The driver now
+ignores ack until its start signal, and the run above is clean. Ack and eval
+are now also held low from vlogic during reset, as described under "Ack and
+eval rose during power-up" in Design failures. That hold moved the timing
+figures at tt by under 7 ps, and the table above was run before it.
+
+The startup bench ramps vdd over 1, 10 and 100 ns with vlogic already up. It
+was run at each crossing in the same way, with startup in place of timing.
+With the hold in place it gave 0 errors at every crossing, and the peaks of ack
+and eval during reset below, which are highest on the 1 ns ramp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Corner and setting
+     - ack_reset_peak_1ns_v
+     - eval_reset_peak_1ns_v
+   * - ff at 1.62 V and 125 C
+     - ff_hot, vdd=1.62, vlogic=1.62
+     - 0.0154
+     - 0.0555
+   * - ff at 1.98 V and -40 C
+     - ff_hot, temp=-40
+     - 0.0090
+     - 0.0354
+   * - ss at 1.62 V and 125 C
+     - ss_cold, temp=125
+     - 0.0173
+     - 0.0680
+   * - vlogic 1.62 V with vdd 1.98 V
+     - ss_cold, vdd=1.98
+     - 0.0123
+     - 0.0518
+   * - vlogic 1.98 V with vdd 1.62 V
+     - ss_cold, vlogic=1.98
+     - 0.0091
+     - 0.0385
+
+The vectors, charge and upsets benches have not been run at the crossings.

@@ -68,3 +68,35 @@ Cause
 
 Fix
    A window now ends at the next req rise.
+
+Ack and eval rose during power-up
+---------------------------------
+
+Symptom
+   With the benches' supplies (vlogic ramped over 0.5 ns, then vdd over
+   0.5 ns) and rst_n held low, ack rose to 0.76 V and eval to 0.6 V during
+   power-up at vlogic 1.98 V with vdd 1.62 V. Ack was above vdd/2 for about
+   250 ps, which an environment already running on vlogic could take as an
+   acknowledge.
+
+Cause
+   Reset reached ack and eval only through gates on vdd. While vdd ramps,
+   every vdd node starts near 0 V, so the PMOS of each gate turns on first and
+   each node rides at about half of vdd until vdd is past threshold (about
+   1.1 V at ss_cold). The reset node rst itself lagged, and ack's pull-down came
+   only after C2's output, its inverter and the ack driver had each caught up.
+   The eval NOR had the same race, because both of its inputs start low. Before
+   vdd moved, the vlogic ramp had already coupled ack up by about 0.6 V through
+   the gates on vlogic that it drives, and nothing in the unpowered vdd domain
+   could pull it back. With vlogic already up, the same circuit kept ack below
+   0.25 V but still let eval reach 0.64 V.
+
+Fix
+   Ack and eval each have an NMOS pulldown (XMAKH, XMEVH) whose gate is rst_n
+   inverted on vlogic. vlogic is up before vdd, so both pulldowns are on before
+   vdd starts to ramp, and they release together with rst. The handshake and
+   the array have a vlogic port for this inverter. The startup bench now ramps
+   vdd over 1, 10 and 100 ns with vlogic already up, counts ack above vlogic/2
+   during reset as an error, and prints the peaks of ack and eval during reset.
+   On the 1 ns ramp the peaks fell from 0.19 to 0.24 V (ack) and 0.55 to
+   0.64 V (eval) over the five corners to at most 19 mV and 73 mV.
