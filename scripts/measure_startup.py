@@ -83,7 +83,11 @@ def reset_release(waves):
 
 
 def ramp_name(waves):
-    """Name the vdd ramp of a power-up record by its 0 to 100% time, as in 10ns."""
+    """Name the vdd ramp of a power-up record by its full time, as in 10ns.
+
+    The time is scaled from the 10% and 90% points, so a linear ramp gives its
+    0 to 100% time.
+    """
     time = signal(waves, "time")
     vdd = signal(waves, "v(vdd_src)")
     level = supply_level(waves)
