@@ -149,14 +149,36 @@ Cwev eval 0 4.4f
 Cweb eval_b 0 2f
 Cwrl release 0 2f
 
+* probe the line and foot of row m3
+* The foot is named as in the extracted plane, which is flat.
+Iprobe_line 0 xdut.line3 dc 0 ac 0
+Iprobe_foot 0 xdut.xl3_foot dc 0 ac 0
+
 .options klu trtol=1
 .tran 20p 43n
 .control
 set nodes = ( v(vdd_src) v(vlogic_src) v(a_t) v(a_f) v(b_t) v(b_f) v(c_t) v(c_f) v(eval) v(eval_b) v(release) v(term0) v(term1) v(term2) v(term3) v(term4) v(term5) v(term6) v(term7) v(hit_term) v(xdut.line0) v(xdut.line1) v(xdut.line2) v(xdut.line3) v(xdut.line4) v(xdut.line5) v(xdut.line6) v(xdut.line7) v(xdut.hit) )
-save $nodes
+save $nodes v(xdut.xl3_foot)
 run
 set wr_singlescale
 set wr_vecnames
 wrdata plane.dat $nodes
+
+* measure the line and foot capacitance in precharge
+* The operating point takes the supplies' dc values, with eval low and the
+* rails at the spacer. Both nodes are driven with 1 A at 100 MHz.
+alter @iprobe_line[acmag]=1
+ac lin 1 100meg 100meg
+let line_cap = imag(1/v(xdut.line3))/(2*pi*100e6)
+alter @iprobe_line[acmag]=0
+alter @iprobe_foot[acmag]=1
+ac lin 1 100meg 100meg
+let foot_cap = imag(1/v(xdut.xl3_foot))/(2*pi*100e6)
+let line_cap_ff = ac1.line_cap*1e15
+let foot_cap_ff = foot_cap*1e15
+let line_foot_ratio = ac1.line_cap/foot_cap
+echo "line_cap_ff = $&line_cap_ff"
+echo "foot_cap_ff = $&foot_cap_ff"
+echo "line_foot_ratio = $&line_foot_ratio"
 .endc
 .end
