@@ -1,15 +1,101 @@
 Crossing runs
 =============
 
-The timing bench, the shortest bench of the whole array, was run once outside
-CI at each crossing that the specification's ranges allow, on the schematic
-with estimated wire loads. Each run was started with
+Before the corners count as closed, the whole array runs once at each crossing
+that the specification's ranges allow. The crossings and the corner that each
+one is set from are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Corner and setting
+   * - ff at 1.62 V and 125 C
+     - ff_hot, vdd=1.62, vlogic=1.62
+   * - ff at 1.98 V and -40 C
+     - ff_hot, temp=-40
+   * - ss at 1.62 V and 125 C
+     - ss_cold, temp=125
+   * - vlogic 1.62 V with vdd 1.98 V
+     - ss_cold, vdd=1.98
+   * - vlogic 1.98 V with vdd 1.62 V
+     - ss_cold, vlogic=1.98
+
+Vectors, charge and startup on the extracted plane
+--------------------------------------------------
+
+You can repeat these runs with
 
 .. code-block:: sh
 
-   signoff sim signoff/amiplan.toml timing --corner CORNER --at NAME=VALUE --samples 0
+   make crossings
 
-and the figures below are what it printed.
+which runs the vectors and charge benches at all five crossings and the
+startup bench at the two crossings that its earlier runs missed (ff at 1.62 V
+and 125 C, ss at 1.62 V and 125 C), with ``signoff sim ... --samples 0``, and
+then tabulates them with ``scripts/record_sweeps.py crossings``. Every run
+simulates Magic's extraction of the drawn AND plane. The OR plane, the
+handshake and the bench's kit cells are schematic.
+
+The table below was written by ``scripts/record_sweeps.py`` from the run of
+``make crossings`` on commit 6e6c513, which took 15 min 11 s and 20 min of
+CPU. The vectors errors are the worse of the bench's two runs (the 200 ns
+hold at the crossing, and the same again at the crossing's own temperature in
+place of 125 C).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - vectors errors
+     - eval_spread_pct
+     - precharge_spread_pct
+     - energy_pj
+     - startup errors
+   * - ff at 1.62 V and 125 C
+     - 0
+     - 0.03671
+     - 0.09631
+     - 2.348
+     - 0
+   * - ff at 1.98 V and -40 C
+     - 0
+     - 0.2109
+     - 0.3532
+     - 3.184
+     - not run
+   * - ss at 1.62 V and 125 C
+     - 0
+     - 0.162
+     - 0.1913
+     - 2.278
+     - 0
+   * - vlogic 1.62 V with vdd 1.98 V
+     - 0
+     - 0.2777
+     - 0.269
+     - 3.162
+     - not run
+   * - vlogic 1.98 V with vdd 1.62 V
+     - 0
+     - 0.2603
+     - 0.6333
+     - 2.159
+     - not run
+
+Every crossing gives 0 vectors errors and 0 startup errors, and both charge
+spreads stay under 0.7%. During reset, the startup runs at the two crossings
+kept ack below 17 mV and eval below 75 mV on the 1 ns vdd ramp, which is the
+fastest of the three.
+
+Timing and startup on the schematic
+-----------------------------------
+
+Before the plane was drawn, the timing bench, the shortest bench of the whole
+array, ran once at each crossing on the schematic with estimated wire loads,
+with ``signoff sim signoff/amiplan.toml timing --corner CORNER --at NAME=VALUE
+--samples 0``. These runs predate the reset hold of ack and eval, which moved
+the timing figures at tt by under 7 ps.
 
 .. list-table::
    :header-rows: 1
@@ -57,7 +143,7 @@ and the figures below are what it printed.
      - 11.2
      - 0.006
 
-Every crossing meets the delay and ack margin rows, and no term other than the
+Every crossing met the delay and ack margin rows, and no term other than the
 kept one rose above 12 mV, so release tracks the rails at both supply
 crossings.
 
@@ -66,12 +152,11 @@ while the bench's 0.5 ns vdd ramp was under way and rst_n was low. The first
 run stepped the bench driver past its first vector on that edge. The driver now
 ignores ack until its start signal, and the run above is clean. Ack and eval
 are now also held low from vlogic during reset, as described under "Ack and
-eval rose during power-up" in Design failures. That hold moved the timing
-figures at tt by under 7 ps, and the table above was run before it.
+eval rose during power-up" in Design failures.
 
-The startup bench ramps vdd over 1, 10 and 100 ns with vlogic already up. It
-was run at each crossing in the same way, with startup in place of timing.
-With the hold in place it gave 0 errors at every crossing, and the peaks of ack
+The startup bench ramps vdd over 1, 10 and 100 ns with vlogic already up. With
+the hold in place, it was run at each crossing on the schematic in the same
+way, with startup in place of timing. It gave 0 errors at every crossing, and the peaks of ack
 and eval during reset below, which are highest on the 1 ns ramp.
 
 .. list-table::
@@ -102,4 +187,4 @@ and eval during reset below, which are highest on the 1 ns ramp.
      - 0.0091
      - 0.0385
 
-The vectors, charge and upsets benches have not been run at the crossings.
+The upsets bench has not been run at the crossings. It waits for the alarm block.
