@@ -20,7 +20,7 @@ Xpf          term0   vss   vss   vss   vss   vss   vss term7 eval p_f vdd vss am
 
 * estimate the wire loads at 0.1 fF/um
 * The drawn AND plane carries its own wiring, so the rails have none here and
-* eval, eval_b and release lose the 3.6 fF of its 12 rows. Terms cross six
+* eval, eval_b and release lose the 3.6 fF that the estimate gave its 12 rows. Terms cross six
 * columns and three shields.
 * Outputs run 30 um to the latches between vss shields, so all their coupling is to vss.
 Cwt0 term0 vss 1.8f
