@@ -7,7 +7,8 @@ plan against the specification. Each finding below has its failing case, the
 fix that the design took and the bench or run that covers it. The state column
 says whether that bench exists and passes now. Its figures are from the full
 signoff run in CI at commit ce2c156, on the schematic with estimated wire
-loads. The budget class was done by
+loads, except where a row names the extracted plane. Those come from the CI
+run on a clean clone of commit ccceb6b. The budget class was done by
 recomputing the plan's own numbers, so its figures are estimates.
 
 First review
@@ -58,8 +59,9 @@ First review
      - serious
      - MOS padding (XMPAD, about 12 fF) puts C(line) above three times
        C(foot).
-     - droop_pct printed by the timing bench at every corner (10 to 12.4% on
-       the schematic). Extracted ratio pending with the layout.
+     - droop_pct printed by the timing and plane benches at every corner.
+       The plane bench prints the extracted line and foot capacitance, whose
+       ratio is 3.75 (fs_hot) to 5.16 (sf_cold). Built.
    * - O6
      - Rails of the next code rise while eval is still high.
      - serious
@@ -82,8 +84,9 @@ First review
      - serious
      - rst_n resets every C-element through a vdd-domain inverter. Reset
        clears the stored node itself, not only the output.
-     - startup bench, power-up and the four stored C1 and C2 states. Built,
-       0 errors at every corner. Alarm arming pending with the alarm block.
+     - startup bench, power-up with 1, 10 and 100 ns vdd ramps and the four
+       stored C1 and C2 states. Built, 0 errors at every corner and at the
+       crossings. Alarm arming pending with the alarm block.
    * - L3
      - Check logic in front of the capture flops gives negative setup slack.
      - serious
@@ -110,14 +113,16 @@ First review
      - CI CPU time passes 2 hours at 20 to 60 s for each short run.
      - serious
      - A CPU budget for each bench, measured and kept in the README.
-     - CPU time a run in the README. Built.
+     - CPU time a run in the README. Built, and superseded by R4.
    * - B2
      - A miss row with a vdd gate falls 30% faster than a rail-driven minterm
        line at a supply crossing.
      - serious
      - Miss rows pull down on both rails of one input, and release waits for
        all three.
-     - timing bench stray_term_v. The crossing runs are pending.
+     - timing bench stray_term_v, at the five crossings on the schematic,
+       and vectors and charge at the five crossings on the extracted plane
+       (doc/crossings.rst). Built.
 
 Second review
 -------------
@@ -212,14 +217,14 @@ it is built.
      - Budgets are set from measured figures (about 170 minutes of CPU, 30
        minutes on 8 cores). The timing, vectors and charge runs stop 1 ns
        after the last ack fall.
-     - CPU a run in the README and the CI time of each landing.
+     - CPU a run in the README and the CI time of each landing. Built.
    * - R5
      - Twelve identical rows give 168 devices against the plane's 171, so
        LVS fails, and dropping the hit keeper brings back the deadlock of L1.
      - serious
      - The hit row carries its keeper and the two hit_term dummies as the
        one stated exception to identical rows.
-     - LVS of signoff/and_plane.toml.
+     - LVS of signoff/and_plane.toml, which matches 171 devices. Built.
 
 The review also had minor findings, each fixed in the plan:
 

@@ -24,7 +24,7 @@ for every device size beside the device.
 |---|---|
 | AND-plane line with predischarged foot and MOS padding | cells/amiplan_and_line.spice |
 | NAND-inverter interplane buffer with keeper | cells/amiplan_buffer.spice |
-| AND plane, 12 rows | cells/amiplan_and_plane.spice |
+| AND plane, 12 rows | cells/amiplan_and_plane.spice, drawn by layout/and_plane.py |
 | Keepered OR column with output inverter | cells/amiplan_or_column.spice |
 | C-element with reset | cells/amiplan_celement.spice |
 | Handshake | cells/amiplan_handshake.spice |
@@ -38,13 +38,47 @@ for every device size beside the device.
 | req | in | Request, 4-phase |
 | ack | out | Rises after the outputs are valid, falls after they are back at the spacer |
 | s_t s_f d_t d_f p_t p_f | out | Dual-rail outputs, all low between vectors |
-| rst_n | in | Active-low reset of the handshake |
+| rst_n | in | Active-low reset of the handshake, on vlogic |
 | vdd vss | supply | Array supply and ground |
+| vlogic | supply | Logic supply of the environment, which holds ack and eval low during reset |
 
-The alarm output and its vlogic supply will join these ports with the alarm block.
+The alarm output will join these ports with the alarm block.
 
 The rails must be set at least 200 ps before req rises and held until req falls. They return
-to the spacer after req falls, and rise to the next code only after ack has fallen.
+to the spacer after req falls, and rise to the next code only after ack has fallen. Bring
+vlogic up before vdd and hold rst_n low until vdd is settled. While rst_n is low, ack and
+eval stay below 20 mV and 80 mV for any vdd ramp from 1 ns to 100 ns.
+
+## Layout
+
+The AND plane and its interplane buffers are drawn by `layout/and_plane.py` with klayout.db.
+`make layout`, which `make build` calls, writes `build/gds/amiplan_and_plane.gds`. One row
+(line, padding device and buffer) is drawn once and placed twelve times, in the order
+miss_a, m0 to m7, miss_b, hit, miss_c. Rows differ only in the three vias that join their
+pulldown gates to an input rail or to vss, so every line, foot and term has the same wiring.
+The hit row also carries the hit keeper (XMKHIT) and the two hit_term dummy gates, the one
+exception to identical rows. The six input rails, eval, eval_b and release run vertically on
+met2 over every row, each input rail driving five gates, with a vss shield on each side of
+every rail pair. Every term leaves the right edge of the plane with the same length.
+
+![AND plane](doc/and_plane.png)
+
+`doc/and_plane.png` is written by `scripts/plot_layout.py` from the GDS.
+
+`signoff/and_plane.toml` holds the plane alone. Its run on commit ccceb6b (in CI on a clean
+clone, see Results) gave zero DRC errors in the KLayout deck and in Magic's full rules, an
+LVS match of 171 devices and 23 ports, and an area of 690 um2 (16.2 um by 42.6 um) against
+the 2,500 um2 budget. Its bench `plane` runs the eight vectors through the plane alone, with
+the rails from dlxtp_1 latches through 100 ohm, eval, eval_b and release from copies of the
+handshake's gates, and each term loaded by three OR pulldown gates and 1.8 fF of wire. It
+also measures the capacitance of one kept line and its foot in precharge with a small-signal
+probe on the extracted plane.
+
+| Corner | plane errors | Line | Foot | Line / foot | Kept-line droop |
+|---|---|---|---|---|---|
+EXTRACTED_PLANE_TABLE
+The line must hold at least three times its foot's capacitance, so that charge sharing at
+evaluate entry costs under 25% of vdd. Magic's extraction adds 247 fF of wiring to the plane.
 
 ## Results
 
