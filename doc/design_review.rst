@@ -217,7 +217,9 @@ it is built.
      - Budgets are set from measured figures (about 170 minutes of CPU, 30
        minutes on 8 cores). The timing, vectors and charge runs stop 1 ns
        after the last ack fall.
-     - CPU a run in the README and the CI time of each landing. Built.
+     - CPU a run in the README and the CI time of each landing. Built. The
+       CI run on ccceb6b took 21 min 27 s and 140 min of CPU, and a timing
+       run takes 25.6 s against its 22 s budget.
    * - R5
      - Twelve identical rows give 168 devices against the plane's 171, so
        LVS fails, and dropping the hit keeper brings back the deadlock of L1.
