@@ -242,4 +242,4 @@ The review also had minor findings, each fixed in the plan:
   the alarm's threshold. The upsets crossing runs measure it (pending with
   the alarm block).
 - The measured req-fall to ack-fall times (1.28 to 2.73 ns) replace the
-  plan's targets in the budget table.
+  earlier targets in the budget table.
