@@ -20,6 +20,7 @@ stimulus:
 	$(PYTHON) scripts/stimulus.py --out benches/stim/timing.state
 	$(PYTHON) scripts/stimulus.py --out benches/stim/vectors.state
 	$(PYTHON) scripts/stimulus.py --pairs --out benches/stim/charge.state
+	$(PYTHON) scripts/stimulus.py --plane --out benches/stim/plane.source
 
 typical: build
 	signoff sim $(CONFIG) vectors timing --corner tt --samples 0
