@@ -8,7 +8,7 @@ fix that the design took and the bench or run that covers it. The state column
 says whether that bench exists and passes now. Its figures are from the full
 signoff run in CI at commit ce2c156, on the schematic with estimated wire
 loads, except where a row names the extracted plane. Those come from the CI
-run on a clean clone of commit ccceb6b. The budget class was done by
+run on a clean clone of commit 8c0b626. The budget class was done by
 recomputing the plan's own numbers, so its figures are estimates.
 
 First review
@@ -218,7 +218,7 @@ it is built.
        minutes on 8 cores). The timing, vectors and charge runs stop 1 ns
        after the last ack fall.
      - CPU a run in the README and the CI time of each landing. Built. The
-       CI run on ccceb6b took 21 min 27 s and 140 min of CPU, and a timing
+       CI run on 8c0b626 took 23 min 48 s and 154 min of CPU, and a timing
        run takes 25.6 s against its 22 s budget.
    * - R5
      - Twelve identical rows give 168 devices against the plane's 171, so

@@ -66,7 +66,7 @@ every rail pair. Every term leaves the right edge of the plane with the same len
 
 `doc/and_plane.png` is written by `scripts/plot_layout.py` from the GDS.
 
-`signoff/and_plane.toml` holds the plane alone. Its run on commit ccceb6b (in CI on a clean
+`signoff/and_plane.toml` holds the plane alone. Its run on commit 8c0b626 (in CI on a clean
 clone, see Results) gave zero DRC errors in the KLayout deck and in Magic's full rules, an
 LVS match of 171 devices and 23 ports, and an area of 690 um2 (16.2 um by 42.6 um) against
 the 2,500 um2 budget. Its bench `plane` runs the eight vectors through the plane alone, with
@@ -80,7 +80,7 @@ probe on the extracted plane.
 | tt | 0 | 18.64 fF | 4.25 fF | 4.38 | 11.0% |
 | ss_cold | 0 | 18.83 fF | 4.44 fF | 4.24 | 10.5% |
 | ff_hot | 0 | 18.60 fF | 4.28 fF | 4.35 | 10.6% |
-| sf_cold | 0 | 18.77 fF | 3.63 fF | 5.16 | 10.1% |
+| sf_cold | 0 | 18.77 fF | 3.63 fF | 5.16 | 10.2% |
 | fs_hot | 0 | 18.74 fF | 5.00 fF | 3.75 | 11.4% |
 
 The table comes from the plane bench of `signoff/and_plane.toml` in the same CI run. The
@@ -94,7 +94,7 @@ Two sets of runs stand side by side below. Both use junction areas on every devi
 kit's SPICE netlists of the bench's standard cells.
 
 - Extracted: the full `signoff run signoff/amiplan.toml` of `.ci/run` on a clean clone of
-  commit ccceb6b. Every bench simulates Magic's capacitance extraction of the drawn AND plane
+  commit 8c0b626. Every bench simulates Magic's capacitance extraction of the drawn AND plane
   and its buffers. The OR plane and the handshake stay schematic with estimated wire loads
   (0.1 fF/um of the floorplan), which is why signoff reports each row as met on the schematic.
 - Schematic: `signoff sim signoff/amiplan.toml vectors charge startup --schematic --samples 0`
@@ -203,33 +203,36 @@ the alarm block needs asynchronous detectors as well as its capture flops.
 
 ## CPU time
 
-The CI run named under Results took 21 min 27 s on 8 cores and 139 min 41 s of CPU (user
-time of `.ci/run`). The spec check of `signoff/amiplan.toml` took 1232 s of it, its planted
-fault 38 s, and the whole of `signoff/and_plane.toml` under 20 s.
+The CI run named under Results took 23 min 48 s on 8 cores and 154 min 14 s of CPU (user
+time of `.ci/run`). The spec check of `signoff/amiplan.toml` took 1348 s of it, its planted
+fault 38 s, and the whole of `signoff/and_plane.toml` under 40 s. An earlier CI run of the
+same array benches, on commit ccceb6b, gave the same figures in 21 min 27 s and 139 min 41 s
+of CPU, so the machine's speed varies by about 10% from run to run.
 
 | Bench | Runs in CI | CPU a run, tt | Seconds a run in CI, median (range) | Budget |
 |---|---|---|---|---|
-| vectors | 10 | 30 s | 38 (31 to 52) | 60 s |
-| timing | 155 | 25.6 s | 31 (21 to 43) | 22 s |
-| charge | 5 | 174 s | 223 (190 to 249) | 240 s |
-| startup | 5 | 34 s | 32 (30 to 34) | 30 s |
-| upsets | 5 | 302 s | 380 (367 to 389) | 400 s |
-| plane | 5 | 9.3 s | under 10 | 20 s |
+| vectors | 10 | 30 s | 48 (38 to 80) | 60 s |
+| timing | 155 | 25.6 s | 34 (26 to 49) | 22 s |
+| charge | 5 | 174 s | 228 (202 to 284) | 240 s |
+| startup | 5 | 34 s | 35 (31 to 40) | 30 s |
+| upsets | 5 | 302 s | 392 (362 to 396) | 400 s |
+| plane | 5 | 17.8 s | 30 (19 to 30) | 20 s |
 
 "CPU a run, tt" is the user time of one `signoff sim CONFIG BENCH --corner tt --samples 0 -j 1`
-call on commit ccceb6b, including signoff, model loading and the Python measurement, with the
-six calls running at once on an otherwise idle machine (the vectors figure is half of a call
-that runs tt and tt at 125 C). The CI column is the time from each run's deck to its
+call, including signoff, model loading and the Python measurement. The five array benches
+were measured on commit ccceb6b with the five calls and a sixth running at once on an
+otherwise idle machine (the vectors figure is half of a call that runs tt and tt at 125 C),
+and the plane bench alone on commit 8c0b626. The CI column is the time from each run's deck to its
 measurement in the CI run, while eight runs share the cores. Those times add up to the CI
-run's CPU time, so no CPU is spent outside the benches' runs. Most runs take 20% to 30%
-longer in CI, where eight share the cores, than in the six-call measurement (startup does
+run's CPU time, so no CPU is spent outside the benches' runs. Most runs take 25% to 60%
+longer in CI, where eight share the cores, than in the measurement above (startup does
 not). Each run also spends about 7 s on ngspice's expansion of the kit's device subcircuits
 before its transient starts (6.7 s of a 22.5 s timing run at tt on the schematic, from
 ngspice's `rusage`). That fixed cost, about 21 minutes of CPU over the
 185 runs, is what was counted before as time outside the benches.
 
-The timing runs are over their budget by 16% alone and 40% in CI, and startup is at its
-budget. The timing runs now stop 1 ns after the last ack fall, near 40 ns at tt, in place of
+The timing runs are over their budget by 16% alone and 55% in CI. Startup is over its
+budget by 13% alone, and the plane runs are within theirs alone and up to 50% over in CI. The timing runs now stop 1 ns after the last ack fall, near 40 ns at tt, in place of
 70 ns, which saved about 3 s a run (31 s to 28 s for one call at tt on the schematic).
 
 
