@@ -2,19 +2,29 @@
 
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
+CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+ALARM := build/alarm
 CONFIG := signoff/amiplan.toml
 CORNERS := tt ss_cold ff_hot sf_cold fs_hot
 QUICK := vectors timing startup
 SWEEPS := build/sweeps
 
-.PHONY: all build layout stimulus typical $(CORNERS) crossings mismatch test check clean
+.PHONY: all build layout alarm stimulus typical $(CORNERS) crossings mismatch test check clean
 
 all: build
 
-build: layout
+build: layout alarm
 
 layout:
 	$(PYTHON_EXE) layout/and_plane.py build/gds/amiplan_and_plane.gds
+
+# synthesise the alarm block and write it as kit cells
+alarm:
+	mkdir -p $(ALARM)
+	TMPDIR=/tmp LIBERTY=$(CELLS)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib OUT=$(ALARM) \
+		yosys -q -l $(ALARM)/synth.log -c rtl/synth.tcl > /dev/null
+	$(PYTHON) scripts/alarm_spice.py $(ALARM)/amiplan_alarm.json $(CELLS)/spice/sky130_fd_sc_hd.spice \
+		--out $(ALARM)/amiplan_alarm.spice
 
 stimulus:
 	$(PYTHON) scripts/stimulus.py --out benches/stim/timing.state

@@ -28,24 +28,12 @@ Rsrs qrst_n rst_n 100
 * array under test
 Xdut a_t a_f b_t b_f c_t c_f req ack s_t s_f d_t d_f p_t p_f rst_n vdd 0 vlogic amiplan
 
-* load each output rail with the next stage
-* A dlxtn_1 closes on ack rise. Two dfxtp_1, clocked at ack rise and req fall, stand for the alarm capture flops.
+* load each output rail with the next stage and the alarm block
+* A dlxtn_1 closes on ack rise.
 Xost s_t ack 0 0 vlogic vlogic qs_t sky130_fd_sc_hd__dlxtn_1
 Xosf s_f ack 0 0 vlogic vlogic qs_f sky130_fd_sc_hd__dlxtn_1
 Xodt d_t ack 0 0 vlogic vlogic qd_t sky130_fd_sc_hd__dlxtn_1
 Xodf d_f ack 0 0 vlogic vlogic qd_f sky130_fd_sc_hd__dlxtn_1
 Xopt p_t ack 0 0 vlogic vlogic qp_t sky130_fd_sc_hd__dlxtn_1
 Xopf p_f ack 0 0 vlogic vlogic qp_f sky130_fd_sc_hd__dlxtn_1
-Xfst1 ack s_t 0 0 vlogic vlogic fs_t1 sky130_fd_sc_hd__dfxtp_1
-Xfst2 reqn s_t 0 0 vlogic vlogic fs_t2 sky130_fd_sc_hd__dfxtp_1
-Xfsf1 ack s_f 0 0 vlogic vlogic fs_f1 sky130_fd_sc_hd__dfxtp_1
-Xfsf2 reqn s_f 0 0 vlogic vlogic fs_f2 sky130_fd_sc_hd__dfxtp_1
-Xfdt1 ack d_t 0 0 vlogic vlogic fd_t1 sky130_fd_sc_hd__dfxtp_1
-Xfdt2 reqn d_t 0 0 vlogic vlogic fd_t2 sky130_fd_sc_hd__dfxtp_1
-Xfdf1 ack d_f 0 0 vlogic vlogic fd_f1 sky130_fd_sc_hd__dfxtp_1
-Xfdf2 reqn d_f 0 0 vlogic vlogic fd_f2 sky130_fd_sc_hd__dfxtp_1
-Xfpt1 ack p_t 0 0 vlogic vlogic fp_t1 sky130_fd_sc_hd__dfxtp_1
-Xfpt2 reqn p_t 0 0 vlogic vlogic fp_t2 sky130_fd_sc_hd__dfxtp_1
-Xfpf1 ack p_f 0 0 vlogic vlogic fp_f1 sky130_fd_sc_hd__dfxtp_1
-Xfpf2 reqn p_f 0 0 vlogic vlogic fp_f2 sky130_fd_sc_hd__dfxtp_1
-Xreqn req 0 0 vlogic vlogic reqn sky130_fd_sc_hd__inv_1
+Xalarm s_t s_f d_t d_f p_t p_f req ack rst_n alarm vlogic 0 amiplan_alarm
