@@ -23,6 +23,10 @@ module amiplan_alarm (
     else armed <= 1'b1;
 
   // capture the raw rails at ack rise
+  // loaded marks the first ack rise after reset, which always follows a req
+  // rise. It is not taken from armed, because req rise to ack rise (1.36 ns
+  // at ff_hot) is too short for a flip-flop clocked by req's slow edge at the
+  // slow Liberty corner.
   logic [5:0] word;
   logic loaded;
   always_ff @(posedge ack or negedge rst_n)
@@ -31,7 +35,7 @@ module amiplan_alarm (
       loaded <= 1'b0;
     end else begin
       word <= rails;
-      loaded <= armed;
+      loaded <= 1'b1;
     end
 
   // check pairs and parity of the captured word
