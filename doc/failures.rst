@@ -152,3 +152,27 @@ Fix
    during reset as an error, and prints the peaks of ack and eval during reset.
    On the 1 ns ramp the peaks fell from 0.19 to 0.24 V (ack) and 0.55 to
    0.64 V (eval) over the five corners to at most 19 mV and 73 mV.
+
+Arming flag too slow for the first ack
+--------------------------------------
+
+Symptom
+   The first run of the stock flow on the alarm block gave a setup slack of
+   -0.117 ns at the slow Liberty corner (ss, -40 C, 1.60 V), on the path from
+   the arming flip-flop, clocked by req, to the loaded flag, clocked by ack.
+
+Cause
+   The loaded flag took armed at ack rise, which leaves only req rise to ack
+   rise (1.36 ns at ff_hot) for the path. The arming flip-flop's clock pin
+   sees req's own edge, 0.73 ns from 10 to 90% at ss_cold, so its
+   clock-to-output alone was 1.13 ns, and the flag's setup took another
+   0.35 ns. One SDC serves both Liberty corners, so the fast handshake meets
+   the slow cells. Where the flag missed, the first word after reset would go
+   unchecked.
+
+Fix
+   The loaded flag now takes a constant 1 at the first ack rise after reset.
+   Every ack rise follows a req rise, so the word check still starts with the
+   first word, and no timed path crosses from req to ack. The worst setup
+   path is now the rails' capture, with 3.4 ps of slack against the
+   figures that the SDC now takes from the crossing ff at 1.98 V and -40 C.

@@ -1,12 +1,15 @@
 # amiplan alarm constraints
 
 # handshake figures in ns, from the timing bench
-# The period, ack offset and rail hold are the shortest seen at ff_hot. The
-# rail margin is the least over every corner and mismatch sample.
-set handshake 4.0
-set ack_after_req 1.36
-set rail_margin 0.425
-set rail_hold 0.88
+# Each is the least over the five corners, their mismatch samples and the
+# crossing ff at 1.98 V and -40 C, which gives them all with its 30 samples.
+# They are rounded down to 10 ps, except the rail margin, which is kept to
+# the picosecond because the capture setup at the slow corner is within 5 ps
+# of it.
+set handshake 3.75
+set ack_after_req 1.23
+set rail_margin 0.378
+set rail_hold 0.81
 
 # rail, ack and req edges, 10 to 90%, the slowest of ss_cold and ff_hot
 set rail_transition 0.13
