@@ -168,6 +168,14 @@ def check_run(waves, vector):
     for instant in crossings(time, c1, half, True):
         if release <= instant < req_rise:
             errors.append(f"C1 sets at {ns(instant)} without a req")
+    # keep the alarm low from reset release on
+    # Every run carries a valid code, so any alarm after reset is false.
+    alarm = signal(waves, "v(alarm)")
+    if value_at(time, alarm, release) > logic_half:
+        errors.append(f"alarm is high when reset releases at {ns(release)}")
+    for instant in crossings(time, alarm, logic_half, True):
+        if instant >= release:
+            errors.append(f"alarm rises at {ns(instant)}")
     for name in OUTPUTS:
         if value_at(time, signal(waves, f"v({name})"), req_rise) > half:
             errors.append(f"{name} is off the spacer when "
@@ -262,7 +270,6 @@ def main():
         print(f"measure_startup: {error}", file=sys.stderr)
         return 1
 
-    # The alarm block is not built yet, so a raised alarm is not counted.
     for message in errors:
         print(f"found: {message}")
     for name, value in figures.items():

@@ -4,6 +4,8 @@
 import os
 import sys
 
+import numpy as np
+
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from waves import (MeasureError, crossings, expected_word, first_crossing,  # noqa: E402
                    handshake_windows, read_vectors, read_wrdata, signal, supply_level, value_at,
@@ -27,6 +29,8 @@ def count_errors(waves, vectors, report=print):
     half = supply_level(waves) / 2
     req, ack = signal(waves, "v(req)"), signal(waves, "v(ack)")
     windows = handshake_windows(time, req, half, vectors)
+    alarm = signal(waves, "v(alarm)")
+    alarm_half = supply_level(waves, "v(vlogic_src)") / 2
     errors = 0
 
     def error(window, text):
@@ -36,6 +40,12 @@ def count_errors(waves, vectors, report=print):
 
     for window in windows:
         vector, start, end = window["vector"], window["start"], window["end"]
+
+        # count a raised alarm, since every vector is valid
+        inside = (time >= start) & (time <= end)
+        if np.any(alarm[inside] > alarm_half):
+            error(window, "alarm raised")
+
         rise_times = crossings(time, ack, half, True)
         rise_times = rise_times[(rise_times >= start) & (rise_times < end)]
         if any(t < window["req_rise"] for t in rise_times):

@@ -86,6 +86,23 @@ def test_ack_before_req():
     ]
 
 
+def test_alarm_after_reset():
+    print("startup test: alarm high at reset release, and raised in a handshake")
+    errors, _ = measure_case(case("alarm"))
+    assert errors == [
+        "run 0 power-up, 1 ns ramp, vector 6: alarm is high when reset releases at 6.050 ns",
+        "run 1 state (0,0), vector 6: alarm rises at 10.050 ns",
+    ]
+
+
+def test_missing_alarm_fails(tmp_path):
+    print("startup test: record without the alarm")
+    copy_case("known", tmp_path)
+    drop_column(tmp_path / "startup2.dat", "v(alarm)")
+    with pytest.raises(MeasureError, match="alarm"):
+        measure_case(str(tmp_path))
+
+
 def test_ack_edge_in_run_without_request(tmp_path):
     print("startup test: ack pulse in a run without a request")
     copy_case("known", tmp_path)

@@ -70,6 +70,23 @@ def test_vectors_counts_a_late_rail_and_a_missing_spacer():
     assert not any("latched" in line for line in lines)
 
 
+def test_vectors_counts_a_raised_alarm_against_vlogic():
+    print("vectors test: the alarm rises on a clean handshake")
+    lines = []
+    errors = measure_vectors.count_errors(read_wrdata(case("vectors_alarm.dat")),
+                                          read_vectors(case("vectors.state")), lines.append)
+    assert errors == 1
+    assert any("alarm raised" in line for line in lines)
+
+
+def test_vectors_fails_without_the_alarm_record(tmp_path):
+    print("vectors test: a record without the alarm")
+    waves = read_wrdata(case("vectors_alarm.dat"))
+    del waves["v(alarm)"]
+    with pytest.raises(MeasureError):
+        measure_vectors.count_errors(waves, [7], lambda text: None)
+
+
 def test_vectors_flags_an_ack_before_req():
     print("vectors test: ack rises before req")
     lines = []

@@ -11,6 +11,7 @@ sys.path.insert(0, os.path.join(HERE, "..", "..", "scripts"))
 import stimulus  # noqa: E402
 
 VDD = 1.8
+VLOGIC = 1.62
 NS = 1e-9
 
 
@@ -95,14 +96,20 @@ def timing_record(path, worst_first):
     write_record(path, signals, 30.0)
 
 
-def vectors_record(path, ack_rise=11.5):
+def vectors_record(path, ack_rise=11.5, late_p=True, alarm_ns=None):
     """One handshake of vector 7 whose p_t rail rises late in the hold and stays."""
     signals = {name: [(0.0, 0.0)] for name in
-               ["v(req)", "v(ack)"] + [f"v({prefix}{rail})" for prefix in ("", "q")
-                                        for rail in ("s_t", "s_f", "d_t", "d_f", "p_t", "p_f")]}
+               ["v(req)", "v(ack)", "v(alarm)"]
+               + [f"v({prefix}{rail})" for prefix in ("", "q")
+                  for rail in ("s_t", "s_f", "d_t", "d_f", "p_t", "p_f")]}
     signals["v(vdd_src)"] = [(0.0, VDD)]
+    signals["v(vlogic_src)"] = [(0.0, VLOGIC)]
     handshake(signals, 7, 10.01, (11.0, 11.1, 11.2), ack_rise, 16.0, (15.0, 15.1, 15.2))
-    signals["v(p_t)"] += [(13.0, 0), (13.02, VDD)]
+    if late_p:
+        signals["v(p_t)"] += [(13.0, 0), (13.02, VDD)]
+    if alarm_ns is not None:
+        # rise to 0.9 V, above half of the 1.62 V vlogic but below half of vdd
+        signals["v(alarm)"] += [(alarm_ns, 0), (alarm_ns + 0.02, 0.9)]
     for rail, level in (("s_t", VDD), ("d_t", VDD), ("p_f", VDD)):
         signals[f"v(q{rail})"] += [(11.3, 0), (11.32, level)]
     write_record(path, signals, 20.0)
@@ -142,6 +149,7 @@ def main():
     write_states(os.path.join(out, "timing.state"), [3, 4])
     vectors_record(os.path.join(out, "vectors_late_p.dat"))
     vectors_record(os.path.join(out, "vectors_ack_first.dat"), ack_rise=9.8)
+    vectors_record(os.path.join(out, "vectors_alarm.dat"), late_p=False, alarm_ns=12.0)
     write_states(os.path.join(out, "vectors.state"), [7])
     charge_record(os.path.join(out, "charge_known.dat"))
     write_states(os.path.join(out, "charge.state"), [0, 7, 1, 2, 3])

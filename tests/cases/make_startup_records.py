@@ -11,7 +11,7 @@ EDGE = 0.1
 STEP = 0.25
 RAILS = ("a_t", "a_f", "b_t", "b_f", "c_t", "c_f")
 OUTPUTS = ("s_t", "s_f", "d_t", "d_f", "p_t", "p_f")
-COLUMNS = (["vdd_src", "vlogic_src", "rst_n", "req", "ack", "xdut.eval", "xdut.xhs.x",
+COLUMNS = (["vdd_src", "vlogic_src", "rst_n", "req", "ack", "alarm", "xdut.eval", "xdut.xhs.x",
             "xdut.xhs.xc1.yb", "xdut.xhs.xc2.yb"]
            + list(RAILS) + list(OUTPUTS) + [f"q{name}" for name in OUTPUTS])
 
@@ -117,6 +117,16 @@ def main():
     early.add("ack", pulse(1.8, 4.0, 4.5))
     early.handshake(6, 5.0, ("s_f", "d_t", "p_t"))
     write_case("ack_first", [power_up(1.8, 1.8, 0.5, 0.3), early],
+               ["run 0 vector 6 power-up, 1 ns ramp", "run 1 vector 6 state (0,0)"])
+
+    # write an alarm still high at reset release, and one raised after it
+    stuck = power_up(1.8, 1.8, 0.2, 0.2)
+    stuck.add("alarm", pulse(1.8, 1.0, 7.0))
+    late = Run(1.8, 1.8, 16.0)
+    late.release(3.0)
+    late.handshake(6, 5.0, ("s_f", "d_t", "p_t"))
+    late.add("alarm", pulse(1.8, 10.0, 17.0))
+    write_case("alarm", [stuck, late],
                ["run 0 vector 6 power-up, 1 ns ramp", "run 1 vector 6 state (0,0)"])
 
     # write reset glitches just over and just under vlogic/2 at the crossing
