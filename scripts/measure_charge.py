@@ -23,8 +23,9 @@ def spread_pct(values):
     return float((values.max() - values.min()) / mean * 100)
 
 
-def measure(waves, vectors):
-    """Return the figures over every ordered pair after the warm-up vectors."""
+def pair_records(waves, vectors):
+    """Return the supply current, the windows, and each ordered pair after the warm-up
+    vectors with its evaluate and precharge charge and peak current."""
     time = signal(waves, "time")
     vdd = supply_level(waves)
     current = (signal(waves, "v(vdd_src)") - signal(waves, "v(vdd)")) / SHUNT_OHM
@@ -37,25 +38,36 @@ def measure(waves, vectors):
     precharge_length = min(after["req_rise"] - before["req_fall"]
                            for before, after in zip(windows, windows[1:]))
 
-    pairs, eval_charge, precharge_charge, eval_peak, precharge_peak = set(), [], [], [], []
+    pairs = []
     for before, after in zip(windows[WARMUP:], windows[WARMUP + 1:]):
-        pairs.add((before["vector"], after["vector"]))
         start = before["req_fall"] - LEAD_S
-        precharge_charge.append(integrate(time, current, start, start + precharge_length))
-        precharge_peak.append(extreme(time, current, start, start + precharge_length, max))
+        precharge = (integrate(time, current, start, start + precharge_length),
+                     extreme(time, current, start, start + precharge_length, max))
         start = after["req_rise"] - LEAD_S
-        eval_charge.append(integrate(time, current, start, start + eval_length))
-        eval_peak.append(extreme(time, current, start, start + eval_length, max))
-    if len(pairs) != len(eval_charge):
-        raise MeasureError(f"{len(eval_charge)} pairs but only {len(pairs)} distinct")
+        evaluate = (integrate(time, current, start, start + eval_length),
+                    extreme(time, current, start, start + eval_length, max))
+        pairs.append(dict(before=before["vector"], after=after["vector"],
+                          eval_charge=evaluate[0], eval_peak=evaluate[1],
+                          precharge_charge=precharge[0], precharge_peak=precharge[1]))
+    if len({(pair["before"], pair["after"]) for pair in pairs}) != len(pairs):
+        raise MeasureError(f"{len(pairs)} pairs but not all distinct")
+    return current, windows, pairs
 
+
+def measure(waves, vectors):
+    """Return the figures over every ordered pair after the warm-up vectors."""
+    vdd = supply_level(waves)
+    _, _, pairs = pair_records(waves, vectors)
+    eval_charge = [pair["eval_charge"] for pair in pairs]
+    precharge_charge = [pair["precharge_charge"] for pair in pairs]
     return dict(pairs=len(pairs),
                 eval_charge_fc=float(np.mean(eval_charge)) * 1e15,
                 precharge_charge_fc=float(np.mean(precharge_charge)) * 1e15,
                 eval_spread_pct=spread_pct(eval_charge),
                 precharge_spread_pct=spread_pct(precharge_charge),
                 energy_pj=vdd * float(np.mean(np.add(eval_charge, precharge_charge))) * 1e12,
-                peak_spread_pct=max(spread_pct(eval_peak), spread_pct(precharge_peak)))
+                peak_spread_pct=max(spread_pct([pair["eval_peak"] for pair in pairs]),
+                                    spread_pct([pair["precharge_peak"] for pair in pairs])))
 
 
 def main():
