@@ -6,11 +6,12 @@ predictor p = s xor d of three dual-rail inputs, and it draws the same supply ch
 evaluate and precharge phase whatever the input vector. Every evaluate phase discharges exactly
 seven of the eight minterm lines, the three miss lines and one column of each output pair, all
 into identical loads. A 4-phase bundled-data handshake sequences the array, and an alarm block
-(not built yet) flags any captured word that is not a valid code.
+on the logic supply flags any output word that is not a valid code and any rail that moves
+while a request is open.
 
 ```
  a_t a_f b_t b_f c_t c_f          term0..term7, hit_term             s_t s_f d_t d_f p_t p_f
- ---------------------> AND PLANE ----------------------> OR PLANE -----------------------> outputs
+ ---------------------> AND PLANE ----------------------> OR PLANE -----------------------> ALARM BLOCK -> alarm
                         12 rows: 3 miss, 8 minterm, hit    6 columns x 8 positions
                              ^        | miss_a miss_b miss_c     ^
              eval eval_b release      | hit_term                 | eval
@@ -29,6 +30,7 @@ for every device size beside the device.
 | C-element with reset | cells/amiplan_celement.spice |
 | Handshake | cells/amiplan_handshake.spice |
 | Array top | cells/amiplan.spice |
+| Alarm block, synthesised to sky130_fd_sc_hd cells | rtl/amiplan_alarm.sv |
 
 ## Ports
 
@@ -38,11 +40,10 @@ for every device size beside the device.
 | req | in | Request, 4-phase |
 | ack | out | Rises after the outputs are valid, falls after they are back at the spacer |
 | s_t s_f d_t d_f p_t p_f | out | Dual-rail outputs, all low between vectors |
-| rst_n | in | Active-low reset of the handshake, on vlogic |
+| rst_n | in | Active-low reset of the handshake and the alarm, on vlogic |
+| alarm | out | Sticky alarm on vlogic, cleared only by rst_n |
 | vdd vss | supply | Array supply and ground |
-| vlogic | supply | Logic supply of the environment, which holds ack and eval low during reset |
-
-The alarm output will join these ports with the alarm block.
+| vlogic | supply | Alarm block supply, which also holds ack and eval low during reset |
 
 The rails must be set at least 200 ps before req rises and held until req falls. They return
 to the spacer after req falls, and rise to the next code only after ack has fallen. Bring
@@ -171,8 +172,8 @@ leaves its runs in `build/sweeps/`.
 
 Every bench is a plain ngspice deck in `benches/`. The array supply comes from vdd through a
 10 ohm shunt, and the inputs and req come from sky130_fd_sc_hd__dlxtp_1 latches on vlogic
-through 100 ohm. Each output rail is loaded by a dlxtn_1 latch that closes at ack rise and two
-dfxtp_1 inputs that stand for the alarm's capture flops. An XSPICE driver
+through 100 ohm. Each output rail is loaded by a dlxtn_1 latch that closes at ack rise and by
+the alarm block, whose synthesised netlist runs on vlogic in every bench. An XSPICE driver
 (`benches/driver.spice`) steps through the vector list of `benches/stim/`, raising the next code
 10 ps after ack falls and req 200 ps later, which is the earliest timing that the interface
 allows. It raises its `done` node 1 ns after the last ack fall, and the vectors, timing and
