@@ -9,7 +9,7 @@ CORNERS := tt ss_cold ff_hot sf_cold fs_hot
 QUICK := vectors timing startup
 SWEEPS := build/sweeps
 
-.PHONY: all build layout alarm stimulus typical $(CORNERS) crossings mismatch test check clean
+.PHONY: all build layout alarm stimulus typical $(CORNERS) crossings mismatch logic flow test check clean
 
 all: build
 
@@ -52,6 +52,13 @@ crossings: build
 mismatch: build
 	signoff sim $(CONFIG) charge --corner tt --samples 30 --out $(SWEEPS)/mismatch
 	$(PYTHON) scripts/record_sweeps.py mismatch $(SWEEPS)
+
+# run the alarm's logic bench and its placed and routed timing
+logic: alarm
+	signoff sim $(CONFIG) logic --corner tt --samples 0 --out $(SWEEPS)/logic
+
+flow: alarm
+	signoff sim $(CONFIG) flow --corner tt --samples 0 --out $(SWEEPS)/flow
 
 test:
 	$(PYTHON) -m pytest tests -q
