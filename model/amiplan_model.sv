@@ -26,8 +26,8 @@ module amiplan_model (
 
   // precharge stages, ns
   real term_fall_ns;
-  real column_return_ns;
-  real output_return_ns;
+  real column_return_ns [POSITIONS];
+  real output_return_ns [POSITIONS];
   real ack_fall_ns;
 
   // evaluate charges, fC
@@ -63,12 +63,12 @@ module amiplan_model (
     term_ns = 0.1123;
     ack_ns = 0.7589;
     term_fall_ns = 1.073;
-    column_return_ns = 0.0462;
-    output_return_ns = 0.0615;
     ack_fall_ns = 1.839;
     for (int k = 0; k < POSITIONS; k++) begin
       column_ns[k] = 0.04927;
       output_ns[k] = 0.06447;
+      column_return_ns[k] = 0.0462;
+      output_return_ns[k] = 0.0615;
       column_eval_fc[k] = 7.168;
       rail_fc[k] = 16.41;
       column_precharge_fc[k] = 76.71;
@@ -101,6 +101,10 @@ module amiplan_model (
     int k;
     if ($sscanf(name, "column_ns_%d", k) == 1 && k >= 0 && k < POSITIONS) column_ns[k] = value;
     else if ($sscanf(name, "output_ns_%d", k) == 1 && k >= 0 && k < POSITIONS) output_ns[k] = value;
+    else if ($sscanf(name, "column_return_ns_%d", k) == 1 && k >= 0 && k < POSITIONS)
+      column_return_ns[k] = value;
+    else if ($sscanf(name, "output_return_ns_%d", k) == 1 && k >= 0 && k < POSITIONS)
+      output_return_ns[k] = value;
     else if ($sscanf(name, "column_eval_fc_%d", k) == 1 && k >= 0 && k < POSITIONS)
       column_eval_fc[k] = value;
     else if ($sscanf(name, "rail_fc_%d", k) == 1 && k >= 0 && k < POSITIONS) rail_fc[k] = value;
@@ -112,8 +116,6 @@ module amiplan_model (
     else if (name == "term_ns") term_ns = value;
     else if (name == "ack_ns") ack_ns = value;
     else if (name == "term_fall_ns") term_fall_ns = value;
-    else if (name == "column_return_ns") column_return_ns = value;
-    else if (name == "output_return_ns") output_return_ns = value;
     else if (name == "ack_fall_ns") ack_fall_ns = value;
     else if (name == "handshake_eval_fc") handshake_eval_fc = value;
     else if (name == "eval_net_eval_fc") eval_net_eval_fc = value;
@@ -140,7 +142,7 @@ module amiplan_model (
   // read the corner's parameters
   // A file replaces every built-in value, so it must name all of them, and an
   // unknown or repeated name stops the run rather than leave a typical value.
-  localparam int PARAMETERS = 27 + 5 * POSITIONS;
+  localparam int PARAMETERS = 25 + 7 * POSITIONS;
   initial begin : read_parameters
     string path, line, name;
     real value;
@@ -253,7 +255,8 @@ module amiplan_model (
     // return to the spacer, ack last
     wait (req === 1'b0);
     fork
-      #(term_fall_ns + column_return_ns + output_return_ns) drive_spacer();
+      if (kept >= 0)
+        #(term_fall_ns + column_return_ns[kept] + output_return_ns[kept]) drive_spacer();
       #(ack_fall_ns) ack = 0;
     join
   end

@@ -237,7 +237,9 @@ def column_parameters(waves, schedule, start_ns=COLUMN_START_NS):
     """Return the column deck's stage delays in ns and block charges in fC.
 
     Column k fires through position k. Column 8 holds, with every gate on vss.
-    The windows sit where the plane deck's req edges would be. Edges before
+    The windows sit where the plane deck's req edges would be. A column
+    returns once eval and its term are both low, so a weak pulldown can let
+    it rise before the term falls, and its return time is then negative. Edges before
     the nominal req rise are skipped, because the latches that play eval and
     the terms glitch while their supply ramps.
     """
@@ -252,7 +254,6 @@ def column_parameters(waves, schedule, start_ns=COLUMN_START_NS):
                ("precharge", req_fall - LEAD_S, schedule["precharge_length"] * NS))
 
     params = {}
-    returns, output_returns = [], []
     for k in range(POSITIONS + 1):
         supply = signal(waves, f"i(vcol{k}_supply)")
         rail = signal(waves, f"i(vout{k})")
@@ -271,17 +272,15 @@ def column_parameters(waves, schedule, start_ns=COLUMN_START_NS):
         column_fall = edge(time, column, half, False, term_rise, time[-1], label)
         out_rise = edge(time, out, half, True, column_fall, time[-1], f"{label}: output")
         term_fall = edge(time, term, half, False, eval_fall, time[-1], f"{label}: term")
-        column_rise = edge(time, column, half, True, term_fall, time[-1], label)
+        column_rise = edge(time, column, half, True, eval_fall, time[-1], label)
         out_fall = edge(time, out, half, False, column_rise, time[-1], f"{label}: output")
         params[f"column_ns_{k}"] = (column_fall - term_rise) / NS
         params[f"output_ns_{k}"] = (out_rise - column_fall) / NS
-        returns.append((column_rise - term_fall) / NS)
-        output_returns.append((out_fall - column_rise) / NS)
+        params[f"column_return_ns_{k}"] = (column_rise - term_fall) / NS
+        params[f"output_return_ns_{k}"] = (out_fall - column_rise) / NS
         params[f"column_eval_fc_{k}"] = (charge["eval"][0] - charge["eval"][1]) / FC
         params[f"rail_fc_{k}"] = charge["eval"][1] / FC
         params[f"column_precharge_fc_{k}"] = charge["precharge"][0] / FC
-    params["column_return_ns"] = float(np.mean(returns))
-    params["output_return_ns"] = float(np.mean(output_returns))
     return params
 
 

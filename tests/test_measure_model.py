@@ -122,7 +122,8 @@ def test_kept_minterm_of_each_code():
 
 def test_column_known_answer():
     # Column k falls 50 + 10k ps after its term, so each position differs.
-    # eval glitches at 1.25 ns, before the nominal req rise at 3 ns.
+    # eval glitches at 1.25 ns, before the nominal req rise at 3 ns. Column 7
+    # returns 450 ps before its term falls.
     print("model test: column deck")
     params = measure_model.column_parameters(read_wrdata(case("column.dat")), SCHEDULE)
     for k in range(8):
@@ -131,8 +132,9 @@ def test_column_known_answer():
         assert params[f"column_eval_fc_{k}"] == pytest.approx(4.0, abs=0.01)
         assert params[f"rail_fc_{k}"] == pytest.approx(16.0, abs=0.01)
         assert params[f"column_precharge_fc_{k}"] == pytest.approx(80.0, abs=0.01)
-    assert params["column_return_ns"] == pytest.approx(0.05, abs=1e-4)
-    assert params["output_return_ns"] == pytest.approx(0.06, abs=1e-4)
+        assert params[f"output_return_ns_{k}"] == pytest.approx(0.06, abs=1e-4)
+        returned = -0.45 if k == 7 else 0.05
+        assert params[f"column_return_ns_{k}"] == pytest.approx(returned, abs=1e-4)
     assert params["column_held_eval_fc"] == pytest.approx(-2.0, abs=0.01)
     assert params["column_held_precharge_fc"] == pytest.approx(2.0, abs=0.01)
 
@@ -238,8 +240,7 @@ def test_parameter_file_round_trip_and_garbled_lines(tmp_path):
 def typical_parameters():
     """Return one value for every parameter that the model reads."""
     params = dict(req_eval_ns=0.5, eval_lines_ns=0.16, release_ns=0.34, term_ns=0.11,
-                  ack_ns=1.5, term_fall_ns=1.07, column_return_ns=0.05, output_return_ns=0.06,
-                  ack_fall_ns=1.84)
+                  ack_ns=1.5, term_fall_ns=1.07, ack_fall_ns=1.84)
     for name in ("handshake", "eval_net", "eval_b_net", "release_net", "ack_net", "plane",
                  "plane_all_low", "column_held"):
         params[f"{name}_eval_fc"] = 10.0
@@ -248,7 +249,8 @@ def typical_parameters():
     for k in range(8):
         params.update({f"column_ns_{k}": 0.05 + 0.1 * k, f"output_ns_{k}": 0.06,
                        f"column_eval_fc_{k}": 5.0, f"rail_fc_{k}": 15.0,
-                       f"column_precharge_fc_{k}": 70.0})
+                       f"column_precharge_fc_{k}": 70.0, f"column_return_ns_{k}": 0.05,
+                       f"output_return_ns_{k}": 0.06})
     return params
 
 

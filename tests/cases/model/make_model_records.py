@@ -115,15 +115,17 @@ def column_record(path):
     eval glitches at 1.25 ns while the supplies ramp, then rises at 3.5 ns and
     falls at 5.7 ns. Term k rises at 4.1 ns, column k falls 50 + 10k ps later
     and its output 60 ps after that. The terms fall at 6.2 ns, the columns
-    rise 50 ps later and the outputs fall 60 ps after them.
+    rise 50 ps later and the outputs fall 60 ps after them. Column 7 has a weak
+    pulldown and rises 50 ps after eval falls, before its term.
     """
     signals = {"v(vdd_src)": [(0.0, VDD)],
                "v(eval)": level([(1.24, 0.9), (1.26, 0.0), (3.5, VDD), (5.7, 0.0)])}
     for k in range(8):
         fall = 4.15 + 0.01 * k
+        back = 5.75 if k == 7 else 6.25
         signals[f"v(term{k})"] = level(pulse(4.1, 6.2))
-        signals[f"v(xcol{k}.col)"] = level([(fall, 0.0), (6.25, VDD)], VDD)
-        signals[f"v(out{k})"] = level(pulse(fall + 0.06, 6.31))
+        signals[f"v(xcol{k}.col)"] = level([(fall, 0.0), (back, VDD)], VDD)
+        signals[f"v(out{k})"] = level(pulse(fall + 0.06, back + 0.06))
         signals[f"i(vcol{k}_supply)"] = pulses([(4.1, 4.3, 0.1), (6.0, 6.2, 0.4)])
         signals[f"i(vout{k})"] = pulses([(4.2, 4.4, 0.08), (6.3, 6.5, -0.08)])
     signals["v(xcol8.col)"] = [(0.0, VDD)]
