@@ -14,6 +14,7 @@ module amiplan_model (
 
   localparam int POSITIONS = 8;
   localparam int PAIRS = 3;
+  localparam int PARAMETERS = 25 + 7 * POSITIONS;
 
   // evaluate stages, ns
   real req_eval_ns;
@@ -142,7 +143,6 @@ module amiplan_model (
   // read the corner's parameters
   // A file replaces every built-in value, so it must name all of them, and an
   // unknown or repeated name stops the run rather than leave a typical value.
-  localparam int PARAMETERS = 25 + 7 * POSITIONS;
   initial begin : read_parameters
     string path, line, name;
     real value;
@@ -223,11 +223,13 @@ module amiplan_model (
     precharge_charge_fc = 0;
   end
 
-  // run one handshake a request
+  // run one handshake per request
   // C1 joins req with the previous ack. An incomplete code keeps one miss line
-  // high, so release, the outputs and ack wait until reset.
+  // high, so release, the outputs and ack wait until the code completes or
+  // reset comes. A code that completes after eval has risen delays every
+  // later stage by as much.
   always begin : handshake
-    real request_time;
+    real request_time, late_ns;
     int kept;
     wait (rst_n === 1'b1 && req === 1'b1 && ack === 1'b0);
     request_time = $realtime;
@@ -237,6 +239,7 @@ module amiplan_model (
 
     #(req_eval_ns);
     wait ((a_t || a_f) && (b_t || b_f) && (c_t || c_f));
+    late_ns = $realtime - request_time - req_eval_ns;
     #(eval_lines_ns + release_ns);
     kept = kept_minterm();
     eval_charge_fc = evaluate_charge(kept);
@@ -247,7 +250,7 @@ module amiplan_model (
       if (kept >= 0) begin
         #(term_ns + column_ns[kept] + output_ns[kept]);
         drive_word(kept);
-        delay_ns = $realtime - request_time;
+        delay_ns = output_delay(kept) + late_ns;
       end
       #(ack_ns) ack = 1;
     join

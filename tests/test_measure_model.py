@@ -298,7 +298,7 @@ def test_model_sums_its_stages(tmp_path):
         assert not measure_model.model_word_errors(row)
         delay = (params["req_eval_ns"] + params["eval_lines_ns"] + params["release_ns"]
                  + params["term_ns"] + params[f"column_ns_{k}"] + params[f"output_ns_{k}"])
-        assert row["delay_ns"] == pytest.approx(delay, abs=0.002)
+        assert row["delay_ns"] == pytest.approx(delay, abs=1e-4)
         # six evaluate nets and blocks, the term, hit_term, three fired columns with rails
         # and three held columns
         assert row["eval_fc"] == pytest.approx(6 * 10 + 10 + 10 + 3 * (5 + 15 + 10))

@@ -186,6 +186,7 @@ charge runs stop there. A Python script in `scripts/` reads each record and prin
 | startup | amiplan | vdd ramps of 1, 10 and 100 ns with rst_n low, then each stored state of C1 and C2 | 5 |
 | upsets | amiplan | 96 aimed current pulses, one handshake each | 5 |
 | plane | and_plane | the eight vectors through the plane alone | 5 |
+| model | amiplan | two block decks, the model in Icarus, then the eight vectors through the array | 5 |
 
 In the startup bench, vlogic is up before vdd ramps. Any ack above vlogic/2 while rst_n is low
 is an error, besides any ack edge without a prior req rise.
@@ -200,6 +201,73 @@ the kept row, the hit line, hit_term, the miss lines and the replica never chang
 because each lands after the columns have discharged or drives a node that no output reads.
 Most misses are glitches on one output rail that recover before both capture instants, so
 the alarm block needs asynchronous detectors as well as its capture flops.
+
+## Model
+
+`model/amiplan_model.sv` is a real-number SystemVerilog model of the array for Icarus
+(`iverilog -g2012`). It has the array's signal ports and three real outputs, `delay_ns`,
+`eval_charge_fc` and `precharge_charge_fc`. It follows the 4-phase handshake, gives the word
+of each complete code, holds every rail low for a code with a pair at 11 while ack still
+rises, and never raises ack for a code with a pair at 00. Reset holds the outputs at the
+spacer and ack low.
+
+The delay from req rise to the last output is the sum of six stages, and the charge of each
+phase is the sum of its blocks' charges.
+
+| Stage | From | To |
+|---|---|---|
+| req_eval_ns | req rise | eval rise (C1 and the eval drivers) |
+| eval_lines_ns | eval rise | the last miss line at vdd/2 |
+| release_ns | the last miss line | release rise (detector, margin chain, driver) |
+| term_ns | release rise | the kept term's rise |
+| column_ns_k | the term's rise | its column at vdd/2, with the term at position k |
+| output_ns_k | the column | the output rail's rise |
+
+| Block | Evaluate | Precharge |
+|---|---|---|
+| Handshake, less the nets it drives | handshake_eval_fc | handshake_precharge_fc |
+| eval, eval_b, release and ack nets | eval_net_eval_fc and so on | eval_b_net_precharge_fc and so on |
+| AND plane, less its terms | plane_eval_fc | plane_precharge_fc |
+| AND plane with every minterm line down | plane_all_low_eval_fc | plane_all_low_precharge_fc |
+| The kept term and hit_term | term_fc, hit_term_fc | |
+| Each fired column and its output rail | column_eval_fc_k, rail_fc_k | column_precharge_fc_k |
+| Each held column | column_held_eval_fc | column_held_precharge_fc |
+
+Ack rises ack_ns after release. After req falls, the outputs return to the spacer after
+term_fall_ns, column_return_ns_k and output_return_ns_k, and ack falls ack_fall_ns after req.
+
+Without arguments the model uses the typical values of the model bench at tt. To simulate
+another corner, pass the parameter file that the model bench writes (`model_params.txt` in
+its run folder), which must name all 81 parameters:
+
+```
+iverilog -g2012 -o model.vvp model/amiplan_model.sv model/amiplan_model_vectors.sv
+vvp -n model.vvp +params=model_params.txt
+```
+
+The model bench (`scripts/model_bench.py`, bench `model` of `signoff/amiplan.toml`) measures
+the stages and blocks at each corner in two block decks, both on the extracted plane. The
+plane deck runs the handshake and the plane with the column loads of the plane bench, ack
+loaded by the output latches and the alarm block, for vector 0 and then for vector 0 with
+pair a at 11. The column deck fires one OR column through each position, with the output
+loads of the array, and replays the plane deck's eval and term edges from latches. Each block
+has its own supply sense source, and each net that a block drives has one too, so a block's
+charge does not count the nets it charges. The bench then runs the model over the eight
+vectors and the whole array once, with the timing bench's driver, and prints these figures.
+
+| Corner | delay_error_pct | Model delay | Array delay | charge_error_pct | CPU |
+|---|---|---|---|---|---|
+| tt | 0.92 | 1.232 ns | 1.2225 ns | 2.39 | 41 s |
+| ss_cold | 2.56 | 1.911 ns | 1.8905 ns | 2.26 | 50 s |
+| ff_hot | 1.42 | 0.951 ns | 0.9414 ns | 1.05 | 47 s |
+| sf_cold | 3.37 | 1.649 ns | 1.6218 ns | 1.60 | 52 s |
+| fs_hot | 0.50 | 1.126 ns | 1.1207 ns | 2.32 | 50 s |
+
+The delay error is the worst over the eight vectors of |model - array| / array, and the
+limit is 15%. The charge error is the worst over the vectors and both phases, and no row
+holds it. The model's precharge charge is 1% to 2.3% over the array's at every corner.
+CPU is the bench's own figure (its children and itself), of which the array run takes 29 to
+34 s. The tt run was alone and the other four ran two at a time.
 
 ## CPU time
 
@@ -217,6 +285,7 @@ of CPU, so the machine's speed varies by about 10% from run to run.
 | startup | 5 | 34 s | 35 (31 to 40) | 30 s |
 | upsets | 5 | 302 s | 392 (362 to 396) | 400 s |
 | plane | 5 | 17.8 s | 30 (19 to 30) | 20 s |
+| model | 5 | 41 s | | 60 s |
 
 "CPU a run, tt" is the user time of one `signoff sim CONFIG BENCH --corner tt --samples 0 -j 1`
 call, including signoff, model loading and the Python measurement. The five array benches
@@ -241,8 +310,9 @@ budget by 13% alone, and the plane runs are within theirs alone and up to 50% ov
 | Folder | Contents |
 |---|---|
 | cells | One block a file, hand-written SPICE |
+| model | The real-number model and its bench over the eight vectors |
 | layout | The klayout.db script that draws the AND plane |
-| benches | ngspice decks, the environment, supplies and driver they include, and the stimulus files in stim/ |
+| benches | ngspice decks, the environment, supplies and driver they include, the stimulus files in stim/ and the model bench's decks in model/ |
 | scripts | Python measurements, the generators of the stimulus files, the sweep tables and the layout plot |
 | tests | Tests of the measurements, their cases in tests/cases, and the planted faults in tests/faults |
 | signoff | The two configurations, the copies of the locked limits and the pending list |
@@ -258,3 +328,11 @@ is written by hand. The records in `tests/cases/` are generated by the `make_*.p
 |---|---|---|
 | One OR-plane term wired to the wrong column | tests/faults/term_wrong_column.patch | function_typical in signoff/amiplan.toml |
 | One AND-plane gate via on the wrong rail of its pair | tests/faults/plane_row_wrong_rail.patch | LVS in signoff/and_plane.toml |
+| One OR-column pulldown 1.5 um long instead of 0.15 um | tests/faults/or_pulldown_long.patch | vectors_hot in signoff/amiplan.toml |
+
+With the long pulldown, the model bench at tt gives vector 5 a delay of 1.534 ns against
+1.232 ns for the others (column_ns_5 rises from 0.049 to 0.283 ns), and the array run gives
+1.582 ns, so delay_error_pct stays at 3.0%. At 27 C the outputs of vector 5 still come
+before ack, and the vectors bench finds no error at tt or sf_cold. At 125 C they come after
+it, and the vectors bench counts 6 errors at tt and at sf_cold, all in vector 5's latched
+words.
