@@ -152,3 +152,33 @@ Fix
    during reset as an error, and prints the peaks of ack and eval during reset.
    On the 1 ns ramp the peaks fell from 0.19 to 0.24 V (ack) and 0.55 to
    0.64 V (eval) over the five corners to at most 19 mV and 73 mV.
+
+Model read every parameter into one stage
+-----------------------------------------
+
+Symptom
+   The first model bench run at tt gave a model delay of 0.841 ns against 1.222 ns for the
+   array, and the model's req-to-eval stage held the value of term_ns.
+
+Cause
+   The model chose the stage of each file line with a case statement on a string. Icarus
+   compiled it to a compare of mismatched widths, so every line landed in the first branch,
+   and vvp printed "VVP ERROR" but exited 0.
+
+Fix
+   The model compares the name with each stage's in turn, and the bench fails when Icarus
+   prints an error whatever its exit code. A test runs the model on a file in which every
+   column position has a different delay.
+
+Column deck took a power-up glitch for eval
+-------------------------------------------
+
+Symptom
+   The first column deck run reported that term 0 never rose between 1.28 and 1.44 ns.
+
+Cause
+   The latches that play eval and the terms glitch to 0.8 V while their supply ramps, and
+   the measurement took the first eval crossing as the evaluate entry.
+
+Fix
+   The column measurement looks for eval only after the nominal req rise at 3 ns.
