@@ -61,7 +61,7 @@ def test_missing_simulator_fails(tmp_path):
     print("logic test: no iverilog on the path")
     env = dict(os.environ, PATH=str(tmp_path))
     done = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "logic_bench.py"),
-                           "--model", "tb/amiplan_model_standin.sv", "--netlist", "rtl/amiplan_alarm.sv",
+                           "--model", "model/amiplan_model.sv", "--netlist", "rtl/amiplan_alarm.sv",
                            "--work", str(tmp_path)], env=env, capture_output=True, text=True)
     assert done.returncode != 0
     assert "iverilog is not installed" in done.stdout
