@@ -46,7 +46,9 @@ First review
      - Raw rails go straight into the capture flops, the SDC states their
        arrival, and the ack margin covers the capture cell's setup.
      - vectors errors at the output latches' Q (built, 0 errors at every
-       corner). flow_setup_slack pending with the alarm block.
+       corner). flow_setup_slack, which times the rails' capture at the slow
+       Liberty corner against the least measured ack margin (378 ps at the
+       crossing ff, 1.98 V, -40 C). Built, 3.4 ps of slack.
    * - O4
      - A lighter replica hit_term gives an early ack at ff_hot.
      - serious
@@ -90,10 +92,11 @@ First review
    * - L3
      - Check logic in front of the capture flops gives negative setup slack.
      - serious
-     - Raw capture at ack rise, the check after the flops, a sticky register
-       clocked at ack fall.
-     - flow_setup_slack and a logic-bench case. Pending with the alarm block.
-       The crossing run (vlogic 1.62 V with vdd 1.98 V) is pending.
+     - Raw capture at ack rise, the check after the flops, and a sticky
+       register that takes the check at the next ack rise (R1).
+     - flow_setup_slack and the logic-bench case that changes s between two
+       valid words. Built, both met. vectors at the crossing vlogic 1.62 V
+       with vdd 1.98 V gave 0 errors (doc/crossings.rst).
    * - L4
      - Upsets after ack rise are not counted.
      - serious
@@ -161,17 +164,19 @@ nothing simulated.
      - timing and charge at every corner. Fixed.
    * - 4
      - No constraint covers the alarm path from req fall to ack fall.
-     - The SDC must bound that path by the shortest measured req-fall to
-       ack-fall time, including vdd 1.98 V with vlogic 1.62 V.
-     - Not built yet, pending with the alarm block and its flow.
+     - The sticky register now takes the check at ack rise (R1), so no
+       register path ends at ack fall. The SDC times ack rise to the next
+       ack rise by the shortest measured handshake (3.75 ns, crossing ff at
+       1.98 V and -40 C), and the req-clocked arming flag no longer feeds an
+       ack-clocked register.
+     - flow_setup_slack and flow_hold_slack. Built, both met.
 
 Review of the alarm redesign, layout and budgets
 ------------------------------------------------
 
 The plan was reviewed again after the first landing, when the alarm block was
 redesigned and the AND-plane layout and the CPU budgets were planned. Its
-findings are below. R1 to R3 belong to the alarm block and stay pending until
-it is built.
+findings are below.
 
 .. list-table::
    :header-rows: 1
@@ -189,9 +194,9 @@ it is built.
      - fatal
      - The sticky register takes the check at the next ack rise, which gives
        the path a whole handshake.
-     - flow_setup_slack at the slow corner, and a logic-bench case with an
-       invalid word in the last handshake before a clean one. Pending with
-       the alarm block.
+     - flow_setup_slack at the slow corner (3.4 ps, met), and the logic-bench
+       case with an invalid word in the last handshake before a clean one
+       (met on the RTL and on the synthesised netlist).
    * - R2
      - A pulse on the kept line before release leaves every rail at 00, and
        only the word capture sees it, later than the next req.
@@ -234,10 +239,12 @@ The review also had minor findings, each fixed in the plan:
   fall, not at ack rise alone.
 - A mismatch sweep over 8 of the 64 pairs is not the specification's spread,
   so `make mismatch` runs the whole charge deck.
-- Every bench loads the output rails with the alarm's real gates. Until the
-  alarm block exists, two dfxtp_1 inputs stand for them.
+- Every bench loads the output rails with the alarm's real gates, simulated
+  from the synthesised netlist with the kit's cell netlists, and the replica
+  column carries the same cells. Built.
 - The flow's port buffering and clock-tree building are set deliberately in
-  the flow script (pending with the flow).
+  the flow script. The rails, req and ack get no port buffer and no clock
+  tree, and flow/README.md gives the reasons. Built.
 - At vlogic 1.98 V with vdd 1.62 V, a glitch that passes vdd/2 may stay below
   the alarm's threshold. The upsets crossing runs measure it (pending with
   the alarm block).
