@@ -5,98 +5,72 @@
 .include benches/env.spice
 .include benches/stim/upsets.spice
 
-.options klu trtol=1
+* integrate with Gear and bypass settled devices
+* The one run carries 150 handshake pairs, which trapezoidal integration at
+* trtol=1 could not fit in the bench's CPU budget. On a short run at tt, edges
+* moved by at most 26 ps against trapezoidal integration at trtol=0.5.
+.options klu method=gear trtol=7 bypass=1
 .control
 set wr_singlescale
 set wr_vecnames
-set nodes = ( v(vdd_src) v(req) v(ack) v(xdut.eval) v(s_t) v(s_f) v(d_t) v(d_f) v(p_t) v(p_f) )
-
-* read the supply level and the rail waveform
-* A rail that stays low keeps the times of the rising waveform with every
-* level set to zero.
-let supply = @vdd[pwl]
-let half = supply[length(supply) - 1] / 2
-let rise = @vda_t[pwl]
-let point = vector(length(rise))
-let low = rise * (1 - point + 2 * floor(point / 2))
-let count = length(pulse_vector)
-echo upsets: $&count pulses
+set numdgt = 12
+set nodes = ( v(vdd_src) v(vlogic_src) v(rst_n) v(req) v(ack) v(xdut.eval) v(s_t) v(s_f) v(d_t) v(d_f) v(p_t) v(p_f) v(alarm) )
+let count = length(pulse_phase)
+echo upsets: $&count pulses, one slot each after a clean slot
 
 * list the flattened netlist
 * A pulse source on a misspelled inner node makes a new node without an
 * error, so the measurement checks every pulsed node against this listing.
 listing runable > upsets_listing.txt
 
-* run vector 0 clean
-* Each run stops at the first point after req falls with ack high. A run
-* whose ack has not risen by then goes on until ack rises or the hang limit.
-* The time clause warns that its breakpoint lies in the past of the previous
-* run, which is harmless.
-let rail = 0
-foreach name a_t a_f b_t b_f c_t c_f
-  if rail_levels[rail] > 0.5
-    alter vd$name pwl = [ $&rise ]
-  else
-    alter vd$name pwl = [ $&low ]
-  end
-  let rail = rail + 1
-end
+* run up to the end of the clean slot's first evaluate
+* The whole bench is this one transient. It pauses here so that the pulses
+* can be placed inside evaluate as this corner times it.
 save $nodes
-stop when time > $&req_high when v(req) < $&half when v(ack) > $&half
-tran 50p $&hang_limit 0 100p
-wrdata upsets_clean.dat $nodes
-echo upsets: clean run of vector 0
-
-* place the pulses between eval rise and req fall
-* The first saved point above vdd/2 and the last before req falls keep every
-* pulse inside evaluate without a meas, whose result would read as a figure.
-let evaluating = (v(xdut.eval) gt half) * (time gt handshake_start)
-let requesting = (v(req) gt half) * (time gt req_high)
+stop when time > $&calibrate_at
+tran 50p $&stop_at 0 2n
+let supply = @vdd[pwl]
+let half = supply[length(supply) - 1] / 2
+let evaluating = (v(xdut.eval) gt half) * (time gt clean_req_rise)
+let requesting = (v(req) gt half) * (time gt clean_req_rise)
 let eval_edge = minimum(time + 1 - evaluating)
 let fall_edge = maximum(time * requesting)
+echo upsets: clean evaluate from $&eval_edge to $&fall_edge s
 set eval_text = "$&eval_edge"
 set fall_text = "$&fall_edge"
-delete all
-destroy all
+set run_plot = $curplot
 setplot const
 let eval_at = $eval_text
 let fall_at = $fall_text
-echo index start width charge peak > upsets_applied.txt
 
-* inject one pulse a run
+* place every pulse at its phase of its own evaluate
+* Each source's first corner lies ahead of the paused time, because a source
+* altered in mid-run sets no breakpoint until it meets one of its own corners.
+* The corners go in as a vector, since a substituted value keeps only six
+* digits, which is 10 ps this far into the run.
+let start = pulse_shift + eval_at + pulse_phase * (fall_at - eval_at - pulse_width)
+let peak = 2 * (2 * pulse_raise - 1) * pulse_charge / pulse_width
+let corners = vector(8) * 0
 let index = 0
 while index < count
-  let vector = pulse_vector[index]
-  let rail = 0
-  foreach name a_t a_f b_t b_f c_t c_f
-    if rail_levels[6 * vector + rail] > 0.5
-      alter vd$name pwl = [ $&rise ]
-    else
-      alter vd$name pwl = [ $&low ]
-    end
-    let rail = rail + 1
-  end
-  let width = pulse_width[index]
-  let charge = pulse_charge[index]
-  let start = eval_at + pulse_phase[index] * (fall_at - eval_at - width)
-  let top = start + width / 5
-  let finish = start + width
-  let peak = 2 * (2 * pulse_raise[index] - 1) * charge / width
-  let choice = pulse_source[index]
-  set source = $pulse_sources[$&choice]
-  set node = $pulse_nodes[$&choice]
-  alter $source pwl = [ 0 0 $&start 0 $&top $&peak $&finish 0 ]
-  save $nodes $node
-  stop when time > $&req_high when v(req) < $&half when v(ack) > $&half
-  tran 50p $&hang_limit 0 100p
-  wrdata upsets_{$&index}.dat $nodes $node
-  echo $&index $&start $&width $&charge $&peak >> upsets_applied.txt
-  echo upsets: pulse $&index on $node
-  alter $source pwl = [ 0 0 1n 0 ]
-  delete all
-  destroy all
-  setplot const
+  let corners[0] = start[index] - pulse_width[index]
+  let corners[2] = start[index]
+  let corners[4] = start[index] + pulse_width[index] / 5
+  let corners[5] = peak[index]
+  let corners[6] = start[index] + pulse_width[index]
+  alter iu_{$&index} pwl = corners
   let index = index + 1
 end
+set nobreak
+set width = 200
+print start pulse_width pulse_charge peak > upsets_applied.txt
+echo upsets: placed $&count pulses
+
+* run on to the last slot's reset
+setplot $run_plot
+delete all
+resume
+wrdata upsets.dat $nodes
+echo upsets: run ends at $&stop_at s
 .endc
 .end

@@ -1,15 +1,11 @@
 #!/usr/bin/env python3
-"""Write the driver state files of the amiplan benches, and the PWL schedule of the upsets bench."""
+"""Write the driver state files and the plane source table of the amiplan benches."""
 
 import argparse
 import sys
 
 RAILS = ("a_t", "a_f", "b_t", "b_f", "c_t", "c_f")
 EDGE_NS = 0.1
-RESET_NS = 3.0
-START_NS = 5.0
-REQ_AFTER_RAILS_NS = 0.5
-SPACER_AFTER_REQ_NS = 0.2
 
 
 def rail_levels(vector):
@@ -38,30 +34,6 @@ def de_bruijn_pairs(warmup=(0, 7)):
         else:
             raise RuntimeError("pair walk stuck")
     return list(warmup) + order
-
-
-def schedule(vectors, eval_ns, precharge_ns):
-    """Return {node: [(time_ns, level)]} for the latch inputs and the window list."""
-    waves = {name: [(0.0, 0)] for name in RAILS + ("req",)}
-    waves["rst_n"] = [(0.0, 0), (RESET_NS, 0), (RESET_NS + EDGE_NS, 1)]
-    period = REQ_AFTER_RAILS_NS + eval_ns + SPACER_AFTER_REQ_NS + precharge_ns
-    windows = []
-    for index, vector in enumerate(vectors):
-        start = START_NS + index * period
-        req_rise = start + REQ_AFTER_RAILS_NS
-        req_fall = req_rise + eval_ns
-        spacer = req_fall + SPACER_AFTER_REQ_NS
-        for rail, level in rail_levels(vector).items():
-            if level:
-                waves[rail] += [(start, 0), (start + EDGE_NS, 1), (spacer, 1), (spacer + EDGE_NS, 0)]
-        waves["req"] += [(req_rise, 0), (req_rise + EDGE_NS, 1), (req_fall, 1), (req_fall + EDGE_NS, 0)]
-        windows.append((vector, start, req_rise, req_fall, start + period))
-    return waves, windows, START_NS + len(vectors) * period
-
-
-def pwl_line(name, points):
-    values = " ".join(f"{t:.4g}n {{vlogic*{level}}}" for t, level in points)
-    return f"Vd{name} vd{name} 0 pwl({values})"
 
 
 def write_states(vectors, out):
