@@ -82,7 +82,13 @@ module amiplan_alarm_pair (
   output logic seen
 );
 
-  assign seen = (rail_t & rail_f) | (seen & req);
+  // Keep the NAND2 pair, so that synthesis does not build the set path from
+  // the rail detectors' inverted rails and an OAI.
+  (* keep *) logic both_n;
+  (* keep *) logic hold_n;
+  assign both_n = ~(rail_t & rail_f);
+  assign hold_n = ~(seen & req);
+  assign seen = ~(both_n & hold_n);
 
 endmodule
 
@@ -99,8 +105,14 @@ module amiplan_alarm_rail (
   assign seen = rail | (seen & req);
 
   // flag the rail low again while req is still high
-  logic drop;
-  assign drop = ~rail & seen & req;
-  assign lost = drop | (lost & req);
+  // Keep the set path as an inverter, a NAND3 and a NAND2. Mapped freely, it
+  // became one OAI whose two series pull-ups missed dips of 150 ps at ss_cold.
+  (* keep *) logic rail_low;
+  (* keep *) logic drop_n;
+  (* keep *) logic hold_n;
+  assign rail_low = ~rail;
+  assign drop_n = ~(rail_low & seen & req);
+  assign hold_n = ~(lost & req);
+  assign lost = ~(drop_n & hold_n);
 
 endmodule
