@@ -44,10 +44,13 @@ let eval_at = $eval_text
 let fall_at = $fall_text
 
 * place every pulse at its phase of its own evaluate
-* Each source's first corner lies ahead of the paused time, because a source
-* altered in mid-run sets no breakpoint until it meets one of its own corners.
-* The corners go in as a vector, since a substituted value keeps only six
-* digits, which is 10 ps this far into the run.
+* A source altered in mid-run sets a breakpoint only at its first corner
+* ahead, and then at each next corner once the run stands exactly on the one
+* before. A time point that lands a few fs short of a corner breaks that
+* chain, so three zero sources mark the start, top and finish of each pulse,
+* each as its own first corner. The corners go in as a vector, since a
+* substituted value keeps only six digits, which is 10 ps this far into the
+* run.
 let start = pulse_shift + eval_at + pulse_phase * (fall_at - eval_at - pulse_width)
 let peak = 2 * (2 * pulse_raise - 1) * pulse_charge / pulse_width
 let corners = vector(8) * 0
@@ -59,6 +62,16 @@ while index < count
   let corners[5] = peak[index]
   let corners[6] = start[index] + pulse_width[index]
   alter iu_{$&index} pwl = corners
+  let marker = vector(4) * 0
+  let marker[0] = corners[2]
+  let marker[2] = corners[2] + 1e-9
+  alter iu_{$&index}_start pwl = marker
+  let marker[0] = corners[4]
+  let marker[2] = corners[4] + 1e-9
+  alter iu_{$&index}_top pwl = marker
+  let marker[0] = corners[6]
+  let marker[2] = corners[6] + 1e-9
+  alter iu_{$&index}_finish pwl = marker
   let index = index + 1
 end
 set nobreak

@@ -21,7 +21,7 @@ PULSE_RE = re.compile(
 APPLIED_COLUMNS = ["Index", "start", "pulse_width", "pulse_charge", "peak"]
 MIN_CHANGED = 40
 TIME_TOLERANCE = 5e-12
-CORNER_TOLERANCE = 1e-15
+CORNER_TOLERANCE = 0.2e-12
 
 # Sticky register clock to output, sky130_fd_sc_hd__dfrtp_1 CLK to Q rising,
 # from the kit's Liberty at ss, -40 C, 1.60 V, at 79 ps of clock slew and

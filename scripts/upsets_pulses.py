@@ -190,9 +190,11 @@ def write_stimulus(pulses, out, seed=SEED):
         out.write(pwl_line(rail, waves[rail]) + "\n")
 
     # pulse sources
-    out.write("* one idle source a pulse, placed by the bench once it has timed evaluate\n")
+    out.write("* one idle source a pulse, and three that only mark its corners, placed by\n")
+    out.write("* the bench once it has timed evaluate\n")
     for index, pulse in enumerate(pulses):
-        out.write(f"iu_{index} 0 {pulse['node']} pwl(0 0 1n 0)\n")
+        for name in ("", "_start", "_top", "_finish"):
+            out.write(f"iu_{index}{name} 0 {pulse['node']} pwl(0 0 1n 0)\n")
 
     # tables for the control block
     out.write(".control\n")
