@@ -92,8 +92,8 @@ foreach net [get_nets {*check.seen *check.lost event_flag}] {
 }
 
 # stop on a netlist whose loops no longer match the block's 16 latches
-# Each of the 12 rail latches has two arcs, and the 3 pair latches and the
-# event latch have one each.
-if {$loop_arcs != 28} {
-  error "amiplan_alarm.sdc cut $loop_arcs loop arcs, not 28"
+# Each of the 12 rail latches and the 3 pair latches has two arcs, and the
+# event latch has one.
+if {$loop_arcs != 31} {
+  error "amiplan_alarm.sdc cut $loop_arcs loop arcs, not 31"
 }

@@ -28,69 +28,60 @@ Xcol7 0 0 0 0 0 0 0 term7 eval out7_c vdd_col7 0 amiplan_or_column
 Xcol8 0 0 0 0 0 0 0 0 eval out8_c vdd_col8 0 amiplan_or_column
 
 * load each output rail as the array does, through its own sense source
-* A transparent dlxtn_1, the alarm's four input cells and 3 fF of wire.
+* A transparent dlxtn_1, the alarm's three input cells and 3 fF of wire.
 Vout0 out0_c out0 0
 Xol0 out0 0 0 0 vlogic vlogic ql0 sky130_fd_sc_hd__dlxtn_1
 Xof0 0 out0 vlogic 0 0 vlogic vlogic qf0 sky130_fd_sc_hd__dfrtp_1
-Xon0 out0 0 0 0 vlogic vlogic qn0 sky130_fd_sc_hd__nand2b_1
-Xoo0 out0 0 0 0 0 vlogic vlogic qo0 sky130_fd_sc_hd__o21ai_0
-Xoa0 out0 0 0 0 0 0 vlogic vlogic qa0 sky130_fd_sc_hd__a22o_1
+Xoi0 out0 0 0 vlogic vlogic qi0 sky130_fd_sc_hd__clkinv_1
+Xon0 out0 0 0 0 vlogic vlogic qn0 sky130_fd_sc_hd__nand2_1
 Cwo0 out0 0 3f
 Vout1 out1_c out1 0
 Xol1 out1 0 0 0 vlogic vlogic ql1 sky130_fd_sc_hd__dlxtn_1
 Xof1 0 out1 vlogic 0 0 vlogic vlogic qf1 sky130_fd_sc_hd__dfrtp_1
-Xon1 out1 0 0 0 vlogic vlogic qn1 sky130_fd_sc_hd__nand2b_1
-Xoo1 out1 0 0 0 0 vlogic vlogic qo1 sky130_fd_sc_hd__o21ai_0
-Xoa1 out1 0 0 0 0 0 vlogic vlogic qa1 sky130_fd_sc_hd__a22o_1
+Xoi1 out1 0 0 vlogic vlogic qi1 sky130_fd_sc_hd__clkinv_1
+Xon1 out1 0 0 0 vlogic vlogic qn1 sky130_fd_sc_hd__nand2_1
 Cwo1 out1 0 3f
 Vout2 out2_c out2 0
 Xol2 out2 0 0 0 vlogic vlogic ql2 sky130_fd_sc_hd__dlxtn_1
 Xof2 0 out2 vlogic 0 0 vlogic vlogic qf2 sky130_fd_sc_hd__dfrtp_1
-Xon2 out2 0 0 0 vlogic vlogic qn2 sky130_fd_sc_hd__nand2b_1
-Xoo2 out2 0 0 0 0 vlogic vlogic qo2 sky130_fd_sc_hd__o21ai_0
-Xoa2 out2 0 0 0 0 0 vlogic vlogic qa2 sky130_fd_sc_hd__a22o_1
+Xoi2 out2 0 0 vlogic vlogic qi2 sky130_fd_sc_hd__clkinv_1
+Xon2 out2 0 0 0 vlogic vlogic qn2 sky130_fd_sc_hd__nand2_1
 Cwo2 out2 0 3f
 Vout3 out3_c out3 0
 Xol3 out3 0 0 0 vlogic vlogic ql3 sky130_fd_sc_hd__dlxtn_1
 Xof3 0 out3 vlogic 0 0 vlogic vlogic qf3 sky130_fd_sc_hd__dfrtp_1
-Xon3 out3 0 0 0 vlogic vlogic qn3 sky130_fd_sc_hd__nand2b_1
-Xoo3 out3 0 0 0 0 vlogic vlogic qo3 sky130_fd_sc_hd__o21ai_0
-Xoa3 out3 0 0 0 0 0 vlogic vlogic qa3 sky130_fd_sc_hd__a22o_1
+Xoi3 out3 0 0 vlogic vlogic qi3 sky130_fd_sc_hd__clkinv_1
+Xon3 out3 0 0 0 vlogic vlogic qn3 sky130_fd_sc_hd__nand2_1
 Cwo3 out3 0 3f
 Vout4 out4_c out4 0
 Xol4 out4 0 0 0 vlogic vlogic ql4 sky130_fd_sc_hd__dlxtn_1
 Xof4 0 out4 vlogic 0 0 vlogic vlogic qf4 sky130_fd_sc_hd__dfrtp_1
-Xon4 out4 0 0 0 vlogic vlogic qn4 sky130_fd_sc_hd__nand2b_1
-Xoo4 out4 0 0 0 0 vlogic vlogic qo4 sky130_fd_sc_hd__o21ai_0
-Xoa4 out4 0 0 0 0 0 vlogic vlogic qa4 sky130_fd_sc_hd__a22o_1
+Xoi4 out4 0 0 vlogic vlogic qi4 sky130_fd_sc_hd__clkinv_1
+Xon4 out4 0 0 0 vlogic vlogic qn4 sky130_fd_sc_hd__nand2_1
 Cwo4 out4 0 3f
 Vout5 out5_c out5 0
 Xol5 out5 0 0 0 vlogic vlogic ql5 sky130_fd_sc_hd__dlxtn_1
 Xof5 0 out5 vlogic 0 0 vlogic vlogic qf5 sky130_fd_sc_hd__dfrtp_1
-Xon5 out5 0 0 0 vlogic vlogic qn5 sky130_fd_sc_hd__nand2b_1
-Xoo5 out5 0 0 0 0 vlogic vlogic qo5 sky130_fd_sc_hd__o21ai_0
-Xoa5 out5 0 0 0 0 0 vlogic vlogic qa5 sky130_fd_sc_hd__a22o_1
+Xoi5 out5 0 0 vlogic vlogic qi5 sky130_fd_sc_hd__clkinv_1
+Xon5 out5 0 0 0 vlogic vlogic qn5 sky130_fd_sc_hd__nand2_1
 Cwo5 out5 0 3f
 Vout6 out6_c out6 0
 Xol6 out6 0 0 0 vlogic vlogic ql6 sky130_fd_sc_hd__dlxtn_1
 Xof6 0 out6 vlogic 0 0 vlogic vlogic qf6 sky130_fd_sc_hd__dfrtp_1
-Xon6 out6 0 0 0 vlogic vlogic qn6 sky130_fd_sc_hd__nand2b_1
-Xoo6 out6 0 0 0 0 vlogic vlogic qo6 sky130_fd_sc_hd__o21ai_0
-Xoa6 out6 0 0 0 0 0 vlogic vlogic qa6 sky130_fd_sc_hd__a22o_1
+Xoi6 out6 0 0 vlogic vlogic qi6 sky130_fd_sc_hd__clkinv_1
+Xon6 out6 0 0 0 vlogic vlogic qn6 sky130_fd_sc_hd__nand2_1
 Cwo6 out6 0 3f
 Vout7 out7_c out7 0
 Xol7 out7 0 0 0 vlogic vlogic ql7 sky130_fd_sc_hd__dlxtn_1
 Xof7 0 out7 vlogic 0 0 vlogic vlogic qf7 sky130_fd_sc_hd__dfrtp_1
-Xon7 out7 0 0 0 vlogic vlogic qn7 sky130_fd_sc_hd__nand2b_1
-Xoo7 out7 0 0 0 0 vlogic vlogic qo7 sky130_fd_sc_hd__o21ai_0
-Xoa7 out7 0 0 0 0 0 vlogic vlogic qa7 sky130_fd_sc_hd__a22o_1
+Xoi7 out7 0 0 vlogic vlogic qi7 sky130_fd_sc_hd__clkinv_1
+Xon7 out7 0 0 0 vlogic vlogic qn7 sky130_fd_sc_hd__nand2_1
 Cwo7 out7 0 3f
 Vout8 out8_c out8 0
 Xol8 out8 0 0 0 vlogic vlogic ql8 sky130_fd_sc_hd__dlxtn_1
 Xof8 0 out8 vlogic 0 0 vlogic vlogic qf8 sky130_fd_sc_hd__dfrtp_1
-Xon8 out8 0 0 0 vlogic vlogic qn8 sky130_fd_sc_hd__nand2b_1
-Xoo8 out8 0 0 0 0 vlogic vlogic qo8 sky130_fd_sc_hd__o21ai_0
-Xoa8 out8 0 0 0 0 0 vlogic vlogic qa8 sky130_fd_sc_hd__a22o_1
+Xoi8 out8 0 0 vlogic vlogic qi8 sky130_fd_sc_hd__clkinv_1
+Xon8 out8 0 0 0 vlogic vlogic qn8 sky130_fd_sc_hd__nand2_1
 Cwo8 out8 0 3f
 
 * play eval and the terms from latches through 100 ohm

@@ -22,7 +22,7 @@ about one minute of CPU.
 
 | Nets | Setting | Reason |
 |---|---|---|
-| s_t s_f d_t d_f p_t p_f | No port buffer. The nets and every cell on them are dont_touch | The rails must reach the capture flip-flops' D with no logic in front, and every rail must load the same four cells |
+| s_t s_f d_t d_f p_t p_f | No port buffer. The nets and every cell on them are dont_touch | The rails must reach the capture flip-flops' D with no logic in front, and every rail must load the same three cells |
 | ack, req | No port buffer and no clock tree. The nets and their cells are dont_touch | Eight sinks in a block this small need no tree, and the array's ack and req drivers see the load that the benches give them |
 | Every other net | Sizing and buffering by the flow's repair steps | The flow found nothing to repair |
 
@@ -33,7 +33,7 @@ propagated and repairs timing, as the flow would have done after its tree. Note 
 builder also crashed (signal 11) while req was declared a clock.
 
 The report checks that the flow kept to this. Each rail must still drive one
-sky130_fd_sc_hd__dfrtp_1 D pin, one nand2b_1, one o21ai_0 and one a22o_1, and ack must still
+sky130_fd_sc_hd__dfrtp_1 D pin, one clkinv_1 and one nand2_1, and ack must still
 reach all eight clock pins that it has in the Yosys netlist. A difference counts as a violation.
 
 ## Constraints
@@ -60,7 +60,7 @@ sky130_fd_sc_hd__ss_n40C_1v60 and the fast one sky130_fd_sc_hd__ff_n40C_1v95.
 
 One SDC serves both Liberty corners, so the fastest handshake is timed against the slowest
 cells, which no single chip sees. The binding path is a rail into its capture flip-flop, whose
-setup time at the slow corner (0.375 ns for a falling D) is within 3 ps of the 378 ps margin.
+setup time at the slow corner (0.375 ns for a falling D) is within 4 ps of the 378 ps margin.
 
 ## What static timing covers
 
@@ -69,7 +69,7 @@ the captured word through the pair and parity check into the sticky register, th
 register's own loop and the recovery of every flip-flop from rst_n.
 
 It cannot judge the pair, rail and event detectors, which are set-dominant latches built from
-gates and cleared only while req is low. The SDC disables every arc of their 16 loops (28 arcs,
+gates and cleared only while req is low. The SDC disables every arc of their 16 loops (31 arcs,
 found from the named nets of each loop) and makes the alarm output a false path, since the host
 reads it as a level. The report counts any loop that the timer cuts at an arc the SDC does not
 name. These detectors are judged instead by the logic bench (`tb/`, zero-delay Icarus runs on
@@ -84,14 +84,14 @@ The last run gave these figures.
 | Figure | Value |
 |---|---|
 | violations (routing DRC, antenna, slew, capacitance, fanout, placement, unrouted nets, unnamed loop cuts, rail and ack checks) | 0 |
-| setup_slack_ns, slow / fast | 0.0034 / 0.2814 |
-| hold_slack_ns, slow / fast | 0.8756 / 0.2906 |
-| Cells, without taps and fill | 52 |
-| Cell area | 464.20 um2 |
-| Die area | 1877.92 um2 |
+| setup_slack_ns, slow / fast | 0.0031 / 0.2812 |
+| hold_slack_ns, slow / fast | 0.8760 / 0.2909 |
+| Cells, without taps and fill | 70 |
+| Cell area | 501.73 um2 |
+| Die area | 2015.60 um2 |
 
 The worst hold path is the sticky register's own loop at the fast corner. The routed netlist
-holds the same 52 cells as the Yosys netlist.
+holds the same 70 cells as the Yosys netlist.
 
 ## Files
 
