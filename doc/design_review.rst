@@ -28,9 +28,10 @@ First review
        40 of 60 change an output and no coverage figure is printed.
      - fatal
      - Pulses are timed within evaluate and aimed at every node class that can
-       change an output, about 96 a corner, each in its own transient.
-     - upsets bench, prints the count of output-changing pulses. Built
-       (first cut). Coverage waits for the alarm block, pending.
+       change an output, 150 a corner in one transient, each in its own
+       handshake.
+     - upsets bench, prints the count of output-changing pulses. Built, 52 to
+       59 of 150 at every corner.
    * - O2
      - An upset on the hit row or the replica stops ack for ever while the
        outputs stay correct.
@@ -38,7 +39,7 @@ First review
      - The hit line has a keeper on for the whole evaluate phase (XMKHIT in the
        AND plane). No ack within 20 ns counts as a miss.
      - upsets bench with hit line, hit_term and replica on its node list.
-       Built (first cut), coverage pending.
+       Built. No pulse on them stopped ack or changed an output.
    * - O3
      - dfxtp_1 setup (0.12 ns rising, 0.35 ns falling at ss, -40 C) against a
        150 ps analog margin.
@@ -78,7 +79,8 @@ First review
      - serious
      - As O2, with the miss lines on the upsets node list. A timeout was
        rejected because its bypass could give an early ack.
-     - upsets bench, a hang is listed as a miss. Built (first cut).
+     - upsets bench, a hang is listed as a miss. Built, no hang at any
+       corner.
    * - L2
      - Power-up can start mid-handshake, with C1 or C2 at 1.
      - serious
@@ -99,7 +101,9 @@ First review
      - serious
      - The alarm captures again at req fall, and the bench counts every pulse
        that moves a rail across vdd/2 before req falls.
-     - upsets bench, pulses over the whole evaluate phase. Built (first cut).
+     - upsets bench, pulses over the whole evaluate phase. Built. The alarm
+       does not capture at req fall, so late glitches rely on the
+       asynchronous detectors.
    * - L5
      - The replica precharges early, so ack falls before the outputs reach the
        spacer.
@@ -198,8 +202,9 @@ it is built.
      - serious
      - A catch counts up to the following handshake's ack rise plus the
        sticky register's clock-to-output time.
-     - upsets bench, with a clean handshake after each pulse. Pending with
-       the alarm block.
+     - upsets bench, with a clean handshake after each pulse and the
+       deadline set by the Liberty clock-to-output of dfrtp_1 (0.687 ns at
+       ss, -40 C, 1.60 V). Built. No catch came after the deadline.
    * - R3
      - Output glitches of 26 to 58 fC over 100 to 200 ps hold a rail past
        threshold for under 150 ps, too short for a flip-flop clock or set
@@ -208,7 +213,10 @@ it is built.
      - The asynchronous detectors are gates and set-dominant latches,
        cleared only while req is low.
      - coverage_pct at every corner and the narrowest glitch caught at
-       ss_cold. Pending with the alarm block.
+       ss_cold. Built, and failing. The rail detector first mapped to one
+       o21ai_0 that missed dips of 150 ps. With its set path kept as
+       separate gates, coverage is 80 to 85% at the corners, and the misses
+       are output glitches that cross vdd/2 for under 90 ps.
    * - R4
      - The bench budgets could not close. 23 minutes of CPU went outside
        the benches' transients, and the timing runs cannot reach 15 s by

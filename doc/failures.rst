@@ -152,3 +152,29 @@ Fix
    during reset as an error, and prints the peaks of ack and eval during reset.
    On the 1 ns ramp the peaks fell from 0.19 to 0.24 V (ack) and 0.55 to
    0.64 V (eval) over the five corners to at most 19 mV and 73 mV.
+
+Rail dips missed by the alarm
+-----------------------------
+
+Symptom
+   The first upsets run with the alarm block (150 pulses, one transient)
+   caught 45 of 58 output-changing pulses at tt (77.6%) and 47 of 59 at
+   ss_cold (79.7%). Most misses were output rails that dipped below vdd/2 for
+   80 to 225 ps while req was high, many of them down to 0 V or below, and
+   the alarm stayed low. During a 150 ps dip to -0.4 V at ss_cold, the rail
+   detector's lost node rose to 0.38 V and fell back.
+
+Cause
+   Synthesis mapped the set path and the hold loop of each rail detector
+   into one o21ai_0. Its output rises only through two series pull-ups of
+   the smallest size, one of them gated by the rail, and that needs far more
+   than 150 ps at ss_cold. A larger o21ai_1 only reached 0.54 V.
+
+Fix
+   The rail detector keeps three nets in the RTL, so that its set path is an
+   inverter on the rail, a NAND3 of the inverted rail with the seen latch and
+   req, and a NAND2 latch that sets through one pull-up. The same 150 ps dip
+   now sets the latch and raises the alarm. The pair detector keeps its own
+   NAND2 latch, because synthesis otherwise built it from the inverted rails
+   and an OAI. Every rail still drives the same cells: a clkinv_1, a nand2_1
+   and its capture flip-flop.

@@ -117,7 +117,7 @@ the mismatch row.
 | Peak supply-current spread (stretch) | at most 10% | | 3.63% | | 3.31% |
 | startup errors, vdd ramps of 1, 10 and 100 ns | 0 | 0, every corner | 0 | 0, every corner | 0 |
 | Plane errors, plane alone (and_plane.toml) | 0 | | | 0, every corner | 0 |
-| Alarm coverage of output-changing upsets | at least 95% | not measured | | not measured | |
+| Alarm coverage of output-changing upsets | at least 95% | not measured | | 80.36%, fs_hot | 86.21% |
 
 The mismatch row's tt column is the worst of the 30 samples at tt. Over 30 mismatch seeds at
 tt, the charge spreads of the extracted plane reach 0.32% in evaluate and 3.7% in precharge
@@ -184,22 +184,68 @@ charge runs stop there. A Python script in `scripts/` reads each record and prin
 | timing | amiplan | the eight vectors at the earliest legal timing | 155 (30 samples at each corner) |
 | charge | amiplan | two warm-up vectors, then 65 that hold each ordered pair once | 5 |
 | startup | amiplan | vdd ramps of 1, 10 and 100 ns with rst_n low, then each stored state of C1 and C2 | 5 |
-| upsets | amiplan | 96 aimed current pulses, one handshake each | 5 |
+| upsets | amiplan | 150 aimed current pulses in one transient, each in its own handshake | 5 |
 | plane | and_plane | the eight vectors through the plane alone | 5 |
 
 In the startup bench, vlogic is up before vdd ramps. Any ack above vlogic/2 while rst_n is low
 is an error, besides any ack edge without a prior req rise.
 
-The upsets bench is a first cut. It prints the count of output-changing pulses (`changed`),
-hangs (no ack within 20 ns) and `sampled_pct`, the share of output-changing pulses that a word
-captured at ack rise and again at req fall would flag. coverage_pct waits for the alarm block.
-On the extracted plane in the same CI run, 37 of 96 pulses change an output at tt, 39 at
-ss_cold, 31 at ff_hot, 40 at sf_cold and 34 at fs_hot, with no hang. Only sf_cold reaches the
-40 that a figure needs, and there 72.5% of them would be flagged by two captures. Pulses on
-the kept row, the hit line, hit_term, the miss lines and the replica never change an output,
-because each lands after the columns have discharged or drives a node that no output reads.
-Most misses are glitches on one output rail that recover before both capture instants, so
-the alarm block needs asynchronous detectors as well as its capture flops.
+### Upsets bench
+
+The upsets bench runs one transient a corner. After a clean slot, each of its 150 slots holds
+a handshake with one current pulse on a node of the array, a clean handshake of the same
+vector, and a reset (rst_n low for 1 ns) that clears the alarm and the handshake. The supply
+ramp is therefore simulated once. The transient pauses at the end of the clean slot's first
+evaluate, and each pulse is then placed at its drawn phase between eval rise and req fall as
+that corner times them. Pulses are drawn by `scripts/upsets_pulses.py` with seed 1301, by
+class in proportion to each class's count of nodes, with 20 to 60 fC over 100 to 200 ps.
+
+`scripts/measure_upsets.py` judges each slot from the record.
+
+| Outcome | Rule |
+|---|---|
+| Output-changing | An output rail crosses vdd/2 away from its clean value between req rise and req fall, or is wrong at ack rise or at req fall |
+| Hang | No ack within 20 ns of req rise, which counts as an output-changing miss |
+| Caught | The alarm rises above vlogic/2 by the clean handshake's ack rise plus 0.687 ns and holds until the reset |
+| Late | The alarm rises after that deadline |
+| Stuck | The alarm is above vlogic/2 between the previous reset and the pulse |
+
+The 0.687 ns is the clock-to-output time of sky130_fd_sc_hd__dfrtp_1 (CLK to Q rising) in the
+kit's Liberty at ss, -40 C and 1.60 V, at 79 ps of clock slew and 4.2 fF of load. It prints
+`coverage_pct` only when at least 40 pulses change an output and no slot has a stuck alarm.
+It also prints `changed`, `hangs`, `misses`, `stuck_alarms` and `narrowest_caught_ps`, the
+shortest time that a caught glitch spent past vdd/2. Each miss is listed on a line that
+starts with `miss:`, with its node, class, time after req, charge, depth and the detectors
+that its waveform should have set. Any record that cannot be judged (a missing or garbled
+file, a pulse outside evaluate or without time points at its corners, rails not back at the
+spacer when a slot starts, or a clean slot that changes an output or raises the alarm) gives
+no figure.
+
+The runs below are `signoff sim signoff/amiplan.toml upsets --corner C --samples 0` on the
+extracted plane, with the alarm's rail detectors kept as separate gates (doc/failures.rst,
+"Rail dips missed by the alarm").
+
+| Corner | Output-changing | Misses | coverage_pct | narrowest_caught_ps | CPU |
+|---|---|---|---|---|---|
+| tt | 58 | 8 | 86.21 | 78.9 | 802 s |
+| ss_cold | 58 | 6 | 89.66 | 106.3 | 830 s |
+| ff_hot | 52 | 8 | 84.62 | 69.7 | 740 s |
+| sf_cold | 59 | 8 | 86.44 | 81.1 | 1562 s |
+| fs_hot | 56 | 11 | 80.36 | 80.5 | 737 s |
+
+The CPU column is the user time of each call, run two at a time while other work kept the
+machine's load between 2 and 8. It is over the bench's 400 s budget at every corner, and it
+grew with the load (sf_cold ran when the load was near 8). A slot costs about 300 time points.
+
+Coverage is short of 95% at every corner. No pulse gave a hang, a late catch or a stuck
+alarm, and no word-capture catch came after its deadline. Every miss is a glitch on an output
+rail (the high_output and low_output classes, and discharged columns that pull a high output
+down) that spends under about 120 ps past vdd/2 while req is high. The rail-lost and
+pair-at-11 latches cannot set on so short an excursion. At ss_cold most misses are low rails
+that rise for 50 to 100 ps. At sf_cold, where the n-channel devices are slow, dips to 0 V of
+130 to 220 ps are missed too, because the rail detector's NAND3 pulls down through three
+n-channel devices in series. Pulses on the kept row, the hit line,
+hit_term, the miss lines and the replica changed no output.
 
 ## CPU time
 
@@ -215,7 +261,7 @@ of CPU, so the machine's speed varies by about 10% from run to run.
 | timing | 155 | 25.6 s | 34 (26 to 49) | 22 s |
 | charge | 5 | 174 s | 228 (202 to 284) | 240 s |
 | startup | 5 | 34 s | 35 (31 to 40) | 30 s |
-| upsets | 5 | 302 s | 392 (362 to 396) | 400 s |
+| upsets | 5 | 802 s | | 400 s |
 | plane | 5 | 17.8 s | 30 (19 to 30) | 20 s |
 
 "CPU a run, tt" is the user time of one `signoff sim CONFIG BENCH --corner tt --samples 0 -j 1`
