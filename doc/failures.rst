@@ -232,3 +232,19 @@ Fix
    NAND2 latch, because synthesis otherwise built it from the inverted rails
    and an OAI. Every rail still drives the same cells: a clkinv_1, a nand2_1
    and its capture flip-flop.
+
+Charge run cut short at ss_cold
+-------------------------------
+
+Symptom
+   With the alarm block in the bench, the charge run at ss_cold gave no
+   figure. Its measurement found that req never fell in handshake 66.
+
+Cause
+   The alarm block loads req and the rails, so every handshake at ss_cold
+   takes a little longer, and the last vector no longer ended before the
+   transient's fixed stop time of 520 ns. The run stops at the driver's done
+   node, so the stop time only bounds a run that never finishes.
+
+Fix
+   The stop time is 600 ns.
