@@ -187,4 +187,20 @@ and eval during reset below, which are highest on the 1 ns ramp.
      - 0.0091
      - 0.0385
 
-The upsets bench has not been run at the crossings. It waits for the alarm block.
+Vectors and startup with the alarm block
+----------------------------------------
+
+Once the alarm block loaded the output rails, the vectors and startup benches
+ran again at the five crossings, on commit 96abcdf, with
+
+.. code-block:: sh
+
+   signoff sim signoff/amiplan.toml vectors startup --corner CORNER --at SETTING --samples 0
+
+using the corner and setting of the first table. Both benches now count a
+raised alarm as an error, and startup checks that the alarm is low when reset
+releases. Every run gave 0 errors: vectors at each crossing (and at 125 C
+where the crossing keeps its corner's temperature) and startup at each
+crossing.
+
+UPSETS_SECTION

@@ -91,50 +91,21 @@ evaluate entry costs under 25% of vdd. Magic's extraction adds 247 fF of wiring 
 
 ## Results
 
-Two sets of runs stand side by side below. Both use junction areas on every device and the
-kit's SPICE netlists of the bench's standard cells.
+The datasheet, `doc/datasheet.rst`, holds the results table of every row with its limit,
+worst figure and corner, the upsets coverage with every miss, the crossing and mismatch
+records, the area and the plots. Its figures come from `signoff run signoff/amiplan.toml` on
+commit c130b4d in a clean clone, on the extracted AND plane and the alarm block's synthesised
+netlist. The verdict is SIGNOFF OPEN, and every row is met except alarm_coverage, whose
+coverage_pct is 80.4% (fs_hot) to 89.7% (ss_cold) against 95%. The main figures are a
+worst delay of 1.911 ns (ss_cold, limit 3.0 ns), a worst ack margin of 414 ps under mismatch
+(ff_hot, limit 150 ps), charge spreads of at most 0.61% in both phases at every corner (limit 10%),
+2.74 pJ a handshake at tt (limit 7 pJ) and a model delay within 2.9% of the array's.
 
-- Extracted: the full `signoff run signoff/amiplan.toml` of `.ci/run` on a clean clone of
-  commit 8c0b626. Every bench simulates Magic's capacitance extraction of the drawn AND plane
-  and its buffers. The OR plane and the handshake stay schematic with estimated wire loads
-  (0.1 fF/um of the floorplan), which is why signoff reports each row as met on the schematic.
-- Schematic: `signoff sim signoff/amiplan.toml vectors charge startup --schematic --samples 0`
-  and `signoff sim signoff/amiplan.toml timing --schematic` on commit 6e6c513, the same
-  circuit with the plane's schematic. The plane's wiring over its rows has no estimate there,
-  so these runs are slightly optimistic.
-
-The worst value is over the five corners, and over 30 mismatch samples at each corner for
-the mismatch row.
-
-| Figure | Limit | Schematic worst | Schematic tt | Extracted worst | Extracted tt |
-|---|---|---|---|---|---|
-| vectors errors, 8 vectors, 200 ns hold, also at 125 C | 0 | 0, every corner | 0 | 0, every corner | 0 |
-| Req rise to the last valid output | at most 3.0 ns | 1.587 ns, ss_cold | 1.055 ns | 1.783 ns, ss_cold | 1.177 ns |
-| Ack rise after the last valid output | at least 150 ps | 439 ps, ff_hot | 551 ps | 437 ps, ff_hot | 553 ps |
-| The same under mismatch, 30 samples | at least 150 ps | 424 ps, ff_hot sample 13 | 531 ps | 425 ps, ff_hot sample 13 | 533 ps |
-| Evaluate-phase charge spread, 64 ordered pairs | at most 10% | 0.36%, ss_cold | 0.17% | 0.41%, sf_cold | 0.14% |
-| Precharge-phase charge spread, 64 ordered pairs | at most 10% | 0.88%, sf_cold | 0.21% | 0.72%, sf_cold | 0.29% |
-| Energy per full handshake, 1.8 V, 27 C | at most 7 pJ | | 2.39 pJ | | 2.72 pJ |
-| Peak supply-current spread (stretch) | at most 10% | | 3.63% | | 3.31% |
-| startup errors, vdd ramps of 1, 10 and 100 ns | 0 | 0, every corner | 0 | 0, every corner | 0 |
-| Plane errors, plane alone (and_plane.toml) | 0 | | | 0, every corner | 0 |
-| Alarm coverage of output-changing upsets | at least 95% | not measured | | 80.36%, fs_hot | 86.21% |
-
-The mismatch row's tt column is the worst of the 30 samples at tt. Over 30 mismatch seeds at
-tt, the charge spreads of the extracted plane reach 0.32% in evaluate and 3.7% in precharge
-(`make mismatch`, doc/mismatch.rst). Vectors, charge and startup also pass at the five
-crossings of supply, process and temperature (`make crossings`, doc/crossings.rst).
-
-The timing bench also prints figures that no row holds. On the extracted plane in the same
-CI run, ack falls 515 ps (ff_hot) to 1181 ps (sf_cold) after the last output is back at the
-spacer, and no term other than the kept one rises above 17 mV. During reset, ack stays below
-18 mV and eval below 77 mV on the 1 ns vdd ramp at every corner, and both stay below 2 mV on
-the 100 ns ramp. At tt, the design targets are missed by the delay (1.18 ns against
-0.70 ns) and by the ack margin, which is longer than its 300 ps target. The limits are met.
-
-The extraction makes the array slower by 0.12 ns at tt and 0.20 ns at ss_cold, and the energy
-rises by 0.33 pJ. The charge spreads stay below 1% on both netlists. Every open item is listed
-in `signoff/pending`.
+Before the alarm block and the drawn plane, the same benches ran on the plane's schematic
+(`signoff sim ... --schematic` on commit 6e6c513). The extraction made the array slower by
+0.12 ns at tt and 0.20 ns at ss_cold and raised the energy by 0.33 pJ, and the alarm block's
+load added about 0.06 ns at tt and 0.13 ns at ss_cold. Every open item is listed in
+`signoff/pending`.
 
 ## Sign-off
 
@@ -150,11 +121,12 @@ python3 -m pip install pytest numpy
 make check
 ```
 
-`make check` builds the plane's GDS, runs the measurement tests, and then runs the whole
+`make check` builds the plane's GDS and the alarm block's netlist, runs the measurement tests, and then runs the whole
 sign-off of both configurations: `signoff run signoff/and_plane.toml` (the drawn plane alone)
 and `signoff run signoff/amiplan.toml` (the whole array, with the extracted plane). It needs
-ngspice, Magic, netgen, KLayout and a Python with the klayout module (`PYTHON_EXE`, by default
-/opt/eda/bin/python3). `.ci/run` calls `make check`, prints the pending list and fails unless
+ngspice, Magic, netgen, KLayout, Yosys with read_slang, Icarus Verilog, OpenROAD with the
+flow scripts in `FLOW_HOME`, and a Python with the klayout module (`PYTHON_EXE`, by default
+/opt/eda/bin/python3). The datasheet's plots also need matplotlib. `.ci/run` calls `make check`, prints the pending list and fails unless
 both verdicts are `SIGNOFF PASS` or `SIGNOFF OPEN`.
 
 The other targets run benches outside the sign-off. Each prints what the benches print and
@@ -167,6 +139,7 @@ leaves its runs in `build/sweeps/`.
 | `make crossings` | vectors and charge at the five crossings, startup at two, then `doc/crossings.rst`'s table |
 | `make mismatch` | the whole charge deck over 30 fixed seeds at tt, then `doc/mismatch.rst`'s table (about 2 hours of CPU) |
 | `make layout` | the plane's GDS |
+| `make alarm` | the alarm block's Yosys netlist and its SPICE netlist of kit cells in `build/alarm/` |
 | `make logic` | the alarm's logic bench and reset test in Icarus (tb/) |
 | `make flow` | the stock OpenROAD flow on the alarm block, then its violations and slack (flow/README.md) |
 
@@ -190,9 +163,19 @@ charge runs stop there. A Python script in `scripts/` reads each record and prin
 | upsets | amiplan | 150 aimed current pulses in one transient, each in its own handshake | 5 |
 | plane | and_plane | the eight vectors through the plane alone | 5 |
 | model | amiplan | two block decks, the model in Icarus, then the eight vectors through the array | 5 |
+| logic | amiplan | the alarm's self-checking bench around the model, and its reset test, in Icarus | 1 |
+| flow | amiplan | the stock OpenROAD flow on the alarm block | 1 |
 
 In the startup bench, vlogic is up before vdd ramps. Any ack above vlogic/2 while rst_n is low
-is an error, besides any ack edge without a prior req rise.
+is an error, besides any ack edge without a prior req rise. In the vectors and startup
+benches a raised alarm is an error too, and startup checks that the alarm is low when reset
+releases.
+
+The alarm block enters every transistor bench as `build/alarm/amiplan_alarm.spice`, which
+`scripts/alarm_spice.py` writes from the Yosys netlist, mapping each cell's pins by name to
+the kit's subcircuit. signoff/amiplan.toml lists it as a cell with its `schematic` key. The
+`netlist` key includes a file as it is and left the kit cells that it instantiates undefined
+in ngspice, while the `schematic` key has signoff supply them.
 
 ### Upsets bench
 
@@ -304,21 +287,20 @@ has its own supply sense source, and each net that a block drives has one too, s
 charge does not count the nets it charges. The bench then runs the model over the eight
 vectors and the whole array once, with the timing bench's driver, and prints these figures.
 
-| Corner | delay_error_pct | Model delay | Array delay | charge_error_pct | CPU |
-|---|---|---|---|---|---|
-| tt | 0.93 | 1.2321 ns | 1.2225 ns | 2.39 | 47 s |
-| ss_cold | 2.53 | 1.9106 ns | 1.8905 ns | 2.26 | 60 s |
-| ff_hot | 1.38 | 0.9506 ns | 0.9414 ns | 1.05 | 52 s |
-| sf_cold | 3.37 | 1.6490 ns | 1.6218 ns | 1.60 | 54 s |
-| fs_hot | 0.52 | 1.1262 ns | 1.1207 ns | 2.32 | 46 s |
+| Corner | delay_error_pct | Model delay | Array delay | charge_error_pct |
+|---|---|---|---|---|
+| tt | 1.11 | 1.2451 ns | 1.2339 ns | 2.35 |
+| ss_cold | 2.43 | 1.9320 ns | 1.9113 ns | 2.17 |
+| ff_hot | 1.16 | 0.9485 ns | 0.9401 ns | 1.04 |
+| sf_cold | 2.90 | 1.6575 ns | 1.6332 ns | 1.94 |
+| fs_hot | 0.81 | 1.1367 ns | 1.1318 ns | 2.42 |
 
+These are the model bench's figures in the run of `signoff run signoff/amiplan.toml` on commit
+c130b4d that the datasheet names.
 The delay error is the worst over the eight vectors of |model - array| / array, and the limit
-is 15%. The model's delay is above the array's worst at every corner, by 5 to 27 ps. The charge
+is 15%. The model's delay is above the array's worst at every corner, by 5 to 25 ps. The charge
 error is the worst over the vectors and both phases, and no row holds it. The model's mean
-evaluate charge is within 0.2% of the array's, and its precharge charge is 1.0% to 2.3% over.
-CPU is the bench's own figure, the user and system time of its children and itself, of which
-the array run takes 32 to 41 s. The runs were made one corner alone and then two at a time,
-while other work loaded the machine, and an earlier tt run with less load took 42 s.
+evaluate charge is within 0.3% of the array's, and its precharge charge is 1.0% to 2.3% over.
 
 ## CPU time
 
