@@ -233,6 +233,36 @@ Fix
    and an OAI. Every rail still drives the same cells: a clkinv_1, a nand2_1
    and its capture flip-flop.
 
+Result
+   With the fix, coverage rose to 80.4% (fs_hot) to 89.7% (ss_cold), still
+   short of 95% (datasheet, run on commit c130b4d).
+
+Third attempt, not kept
+   Each rail drove a nand2_1 and a nor2_1 with both inputs tied to it,
+   besides its capture flip-flop, with the replica and the model's column
+   deck loaded the same way. The tied NAND2's threshold is above vlogic/2,
+   so a high rail's dip trips it early, and it fed the seen latch and a
+   NAND2 with seen and req already combined, so the set path had two series
+   n-channel devices. The tied NOR2's threshold is below vlogic/2 and fed
+   the pair detector. The upsets bench caught 51 of 57 output-changing
+   pulses at tt (89.47%), 51 of 58 at ss_cold (87.93%) and 51 of 60 at
+   sf_cold (85.00%), against 86.21%, 89.66% and 86.44% with the design that
+   was kept, and ff_hot and fs_hot were not run. At ss_cold six of the seven
+   misses were low rails rising for 6 to 115 ps past vdd/2, which the seen
+   latch now had to see above the NAND2's higher threshold. At sf_cold the
+   long dips that were still missed came right after the rail's rise: in a
+   226 ps dip to -0.68 V, s_f fell back through 1.3 V 66 ps after it first
+   passed 1.3 V, before the seen latch had armed the set path. These misses
+   come from the seen latch's timing, not from the series stack. The change
+   was not kept, because it lost coverage at the two cold corners.
+
+Next step
+   The rail-lost detector must not depend on the seen latch setting within
+   a few tens of picoseconds of the rail's rise. Two candidates are arming it
+   from req and the word state in place of the rail itself, and a precharged
+   node that a rail dip discharges, which has no loop and so no minimum pulse
+   width. Either needs a check that a clean rising rail cannot set it.
+
 Charge run cut short at ss_cold
 -------------------------------
 
