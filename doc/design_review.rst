@@ -220,8 +220,10 @@ findings are below.
      - coverage_pct at every corner and the narrowest glitch caught at
        ss_cold. Built, and failing. The rail detector first mapped to one
        o21ai_0 that missed dips of 150 ps. With its set path kept as
-       separate gates, coverage is 80 to 85% at the corners, and the misses
-       are output glitches that cross vdd/2 for under 90 ps.
+       separate gates, coverage is 80.4% (fs_hot) to 89.7% (ss_cold), and
+       every miss is an output glitch past vdd/2 for 12 to 220 ps. A skewed
+       input stage gained at tt and lost at the cold corners, so it was not
+       kept (doc/failures.rst). The row stays pending.
    * - R4
      - The bench budgets could not close. 23 minutes of CPU went outside
        the benches' transients, and the timing runs cannot reach 15 s by
