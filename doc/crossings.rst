@@ -187,4 +187,72 @@ and eval during reset below, which are highest on the 1 ns ramp.
      - 0.0091
      - 0.0385
 
-The upsets bench has not been run at the crossings. It waits for the alarm block.
+Upsets at the crossings
+-----------------------
+
+The upsets bench ran once at each crossing on the extracted plane, with the
+alarm's rail detectors kept as separate gates, with ``signoff sim
+signoff/amiplan.toml upsets --corner CORNER --at NAME=VALUE --samples 0``.
+These runs are not part of CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Corner and setting
+     - Output-changing
+     - Misses
+     - coverage_pct
+     - narrowest_caught_ps
+     - CPU
+   * - ff at 1.62 V and 125 C
+     - ff_hot, vdd=1.62, vlogic=1.62
+     - 64
+     - 7
+     - 89.06
+     - 95.5
+     - 1290 s
+   * - ff at 1.98 V and -40 C
+     - ff_hot, temp=-40
+     - FFCOLD
+   * - ss at 1.62 V and 125 C
+     - ss_cold, temp=125
+     - 67
+     - 13
+     - 80.60
+     - 124.9
+     - 968 s
+   * - vlogic 1.62 V with vdd 1.98 V
+     - ss_cold, vdd=1.98
+     - 51
+     - 12
+     - 76.47
+     - 851.6
+     - 1038 s
+   * - vlogic 1.98 V with vdd 1.62 V
+     - ss_cold, vlogic=1.98
+     - 62
+     - 10
+     - 83.87
+     - 104.1
+     - 1586 s
+
+No crossing reaches 95%, and none gave a hang or a stuck alarm. As at the
+corners, every miss is a short glitch on an output rail.
+
+The worst crossing is vlogic 1.62 V with vdd 1.98 V, where the alarm's gates
+are slow and the array is fast. There no glitch shorter than 850 ps was
+caught, and dips to 0 V of 110 to 126 ps on high rails were missed, so only
+the faults that hold a rail wrong for most of evaluate raise the alarm.
+
+At vlogic 1.98 V with vdd 1.62 V the rails swing to 1.62 V into gates whose
+threshold is near 0.99 V. Two of the ten misses there are low rails that rose
+to 0.90 V, past vdd/2 (0.81 V) and below the gates' threshold, so no detector
+can see them. The other eight are dips and rises that do pass the gates'
+threshold but for too short a time, as at the corners. Four of them are
+dips to 0.2 V or below that begin 80 to 130 ps after the rail first crossed
+vdd/2 on its rise. The rail detector records that a rail has been high only
+once its latch has closed, so a rail that is pushed back down so soon after
+rising is not flagged when it recovers, and the word captured at ack rise is
+already valid again.
+

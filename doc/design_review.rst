@@ -227,7 +227,10 @@ it is built.
        after the last ack fall.
      - CPU a run in the README and the CI time of each landing. Built. The
        CI run on 8c0b626 took 23 min 48 s and 154 min of CPU, and a timing
-       run takes 25.6 s against its 22 s budget.
+       run takes 25.6 s against its 22 s budget. The upsets bench carries
+       all 150 pulses in one transient, and still took 737 to 1562 s of user
+       time a corner against its 400 s budget, on a machine loaded by other
+       runs.
    * - R5
      - Twelve identical rows give 168 devices against the plane's 171, so
        LVS fails, and dropping the hit keeper brings back the deadlock of L1.
@@ -247,7 +250,8 @@ The review also had minor findings, each fixed in the plan:
 - The flow's port buffering and clock-tree building are set deliberately in
   the flow script (pending with the flow).
 - At vlogic 1.98 V with vdd 1.62 V, a glitch that passes vdd/2 may stay below
-  the alarm's threshold. The upsets crossing runs measure it (pending with
-  the alarm block).
+  the alarm's threshold. The upsets crossing run there gave 83.87%, and two of
+  its ten misses are low rails that rose to 0.90 V, past vdd/2 and below the
+  gates' threshold (doc/crossings.rst).
 - The measured req-fall to ack-fall times (1.28 to 2.73 ns) replace the
   earlier targets in the budget table.
