@@ -240,11 +240,12 @@ grew with the load (sf_cold ran when the load was near 8). A slot costs about 30
 Coverage is short of 95% at every corner. No pulse gave a hang, a late catch or a stuck
 alarm, and no word-capture catch came after its deadline. Every miss is a glitch on an output
 rail (the high_output and low_output classes, and discharged columns that pull a high output
-down) that spends under about 120 ps past vdd/2 while req is high. The rail-lost and
-pair-at-11 latches cannot set on so short an excursion. At ss_cold most misses are low rails
-that rise for 50 to 100 ps. At sf_cold, where the n-channel devices are slow, dips to 0 V of
-130 to 220 ps are missed too, because the rail detector's NAND3 pulls down through three
-n-channel devices in series. Pulses on the kept row, the hit line,
+down) that spends at most 230 ps past vdd/2 while req is high. Most spend under 120 ps, too
+short for the rail-lost and pair-at-11 latches to set. At ss_cold most misses are low rails
+that rise for 50 to 100 ps. At sf_cold four misses are dips to about 0 V of 137 to 222 ps
+that begin 20 to 50 ps after the rail first crossed vdd/2 on its rise. The rail detector
+records that a rail has been high only once its latch has closed, so it does not flag such a
+dip, and the rail is valid again by ack rise. Pulses on the kept row, the hit line,
 hit_term, the miss lines and the replica changed no output.
 
 ## CPU time
