@@ -214,7 +214,11 @@ These runs are not part of CI.
      - 1290 s
    * - ff at 1.98 V and -40 C
      - ff_hot, temp=-40
-     - FFCOLD
+     - 46
+     - 6
+     - 86.96
+     - 92.3
+     - 1380 s
    * - ss at 1.62 V and 125 C
      - ss_cold, temp=125
      - 67
@@ -237,7 +241,9 @@ These runs are not part of CI.
      - 104.1
      - 1586 s
 
-No crossing reaches 95%, and none gave a hang or a stuck alarm. As at the
+No crossing reaches 95%, and none gave a hang or a stuck alarm. The first run
+at ff at 1.98 V and -40 C was stopped by signoff after 30 minutes, while the
+machine's load was near 8, and the table holds its second run. As at the
 corners, every miss is a short glitch on an output rail.
 
 The worst crossing is vlogic 1.62 V with vdd 1.98 V, where the alarm's gates
