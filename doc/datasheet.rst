@@ -827,7 +827,9 @@ vdd 1.62 V). doc/crossings.rst has the tables and commands.
   all five crossings, counting any raised alarm as an error.
 - Vectors and charge before the alarm block, on commit 6e6c513: 0 errors, and
   charge spreads of at most 0.278% in evaluate and 0.633% in precharge.
-UPSETS_CROSSINGS
+- Upsets on commit 443e7f5, whose alarm differs only in its loaded flag:
+  coverage_pct of 76.5% (vlogic 1.62 V with vdd 1.98 V, the worst) to 89.1%
+  (ff at 1.62 V and 125 C), with no hang and no stuck alarm.
 
 Over 30 fixed seeds at tt, the whole charge deck gave a worst evaluate spread
 of 0.325% (seed 4) and a worst precharge spread of 3.655% (seed 10), on commit

@@ -234,7 +234,10 @@ findings are below.
        after the last ack fall.
      - CPU a run in the README and the CI time of each landing. Built. The
        CI run on 8c0b626 took 23 min 48 s and 154 min of CPU, and a timing
-       run takes 25.6 s against its 22 s budget.
+       run takes 25.6 s against its 22 s budget. The upsets bench carries
+       all 150 pulses in one transient, and still took 737 to 1562 s of user
+       time a corner against its 400 s budget, on a machine loaded by other
+       runs.
    * - R5
      - Twelve identical rows give 168 devices against the plane's 171, so
        LVS fails, and dropping the hit keeper brings back the deadlock of L1.
@@ -256,7 +259,8 @@ The review also had minor findings, each fixed in the plan:
   the flow script. The rails, req and ack get no port buffer and no clock
   tree, and flow/README.md gives the reasons. Built.
 - At vlogic 1.98 V with vdd 1.62 V, a glitch that passes vdd/2 may stay below
-  the alarm's threshold. The upsets crossing runs measure it (pending with
-  the alarm block).
+  the alarm's threshold. The upsets crossing run there gave 83.87%, and two of
+  its ten misses are low rails that rose to 0.90 V, past vdd/2 and below the
+  gates' threshold (doc/crossings.rst).
 - The measured req-fall to ack-fall times (1.28 to 2.73 ns) replace the
   earlier targets in the budget table.
