@@ -232,9 +232,11 @@ findings are below.
      - Budgets are set from measured figures (about 170 minutes of CPU, 30
        minutes on 8 cores). The timing, vectors and charge runs stop 1 ns
        after the last ack fall.
-     - CPU a run in the README and the CI time of each landing. Built. The
-       CI run on 8c0b626 took 23 min 48 s and 154 min of CPU, and a timing
-       run takes 25.6 s against its 22 s budget. The upsets bench carries
+     - CPU a run in the README and the CI time of each landing. Built, and
+       missed. With the alarm block in every bench and the one-transient
+       upsets bench, .ci/run took 44 min 36 s and 224 min of CPU on commit
+       aaee645. The upsets runs take 736 to 1138 s against 400 s, and the
+       row stays in signoff/pending as ci_time. The upsets bench carries
        all 150 pulses in one transient, and still took 737 to 1562 s of user
        time a corner against its 400 s budget, on a machine loaded by other
        runs.

@@ -305,39 +305,30 @@ evaluate charge is within 0.3% of the array's, and its precharge charge is 1.0% 
 
 ## CPU time
 
-The CI run named under Results took 23 min 48 s on 8 cores and 154 min 14 s of CPU (user
-time of `.ci/run`). The spec check of `signoff/amiplan.toml` took 1348 s of it, its planted
-fault 38 s, and the whole of `signoff/and_plane.toml` under 40 s. An earlier CI run of the
-same array benches, on commit ccceb6b, gave the same figures in 21 min 27 s and 139 min 41 s
-of CPU, so the machine's speed varies by about 10% from run to run.
+`.ci/run` on a fresh clone of commit aaee645, with HOME empty, took 44 min 36 s on 8 cores
+and 224 min 32 s of CPU (user time), against the 30 minutes that CI aims at. For its first
+20 minutes one or two other ngspice runs shared the machine. `signoff run
+signoff/and_plane.toml` took under a minute of it, the spec check of `signoff/amiplan.toml`
+2483 s and its three planted faults 160 s.
 
-| Bench | Runs in CI | CPU a run, tt | Seconds a run in CI, median (range) | Budget |
+| Bench | Runs in CI | Seconds a run in CI, median (range) | Minutes in all | Budget a run |
 |---|---|---|---|---|
-| vectors | 10 | 30 s | 48 (38 to 80) | 60 s |
-| timing | 155 | 25.6 s | 34 (26 to 49) | 22 s |
-| charge | 5 | 174 s | 228 (202 to 284) | 240 s |
-| startup | 5 | 34 s | 35 (31 to 40) | 30 s |
-| upsets | 5 | 802 s | | 400 s |
-| plane | 5 | 17.8 s | 30 (19 to 30) | 20 s |
-| model | 5 | 42 to 47 s | | 60 s |
+| upsets | 5 | 759 (736 to 1138) | 70.2 | 400 s |
+| charge | 5 | 276 (246 to 327) | 23.9 | 240 s |
+| timing | 155 | 51 (33 to 73) | 132.2 | 22 s |
+| vectors | 10 | 73 (64 to 94) | 12.5 | 60 s |
+| startup | 5 | 42 (39 to 51) | 3.6 | 30 s |
+| model | 5 | 54 (52 to 64) | 4.7 | 60 s |
+| flow | 1 | 54 | 0.9 | 600 s |
+| logic | 1 | under 1 | 0.0 | 60 s |
+| faults (vectors_hot at five corners, function_typical, logic_bench) | 7 | 53 (1 to 57) | 5.3 | |
 
-"CPU a run, tt" is the user time of one `signoff sim CONFIG BENCH --corner tt --samples 0 -j 1`
-call, including signoff, model loading and the Python measurement. The five array benches
-were measured on commit ccceb6b with the five calls and a sixth running at once on an
-otherwise idle machine (the vectors figure is half of a call that runs tt and tt at 125 C),
-and the plane bench alone on commit 8c0b626. The CI column is the time from each run's deck to its
-measurement in the CI run, while eight runs share the cores. Those times add up to the CI
-run's CPU time, so no CPU is spent outside the benches' runs. Most runs take 25% to 60%
-longer in CI, where eight share the cores, than in the measurement above (startup does
-not). Each run also spends about 7 s on ngspice's expansion of the kit's device subcircuits
-before its transient starts (6.7 s of a 22.5 s timing run at tt on the schematic, from
-ngspice's `rusage`). That fixed cost, about 21 minutes of CPU over the
-185 runs, is what was counted before as time outside the benches.
-
-The timing runs are over their budget by 16% alone and 55% in CI. Startup is over its
-budget by 13% alone, and the plane runs are within theirs alone and up to 50% over in CI. The timing runs now stop 1 ns after the last ack fall, near 40 ns at tt, in place of
-70 ns, which saved about 3 s a run (31 s to 28 s for one call at tt on the schematic).
-
+The seconds are the time from each run's deck to its measurement in that CI run, while eight
+runs share the cores, so they add up to more than the CPU time. Two timing calls at tt, run side by
+side, took 49.5 s of user time with the alarm block's first netlist (commit 83bb3bb) and 39.4 s
+without it (commit 2e07c56), so the alarm block costs every bench about a quarter more. The upsets runs carry 150 pulses in one transient each,
+and the slowest of them (sf_cold) sets the end of the CI run. Budgets are listed in the plan
+of the design, and the runs over them are recorded in `signoff/pending`.
 
 ## Files
 
