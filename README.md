@@ -208,8 +208,8 @@ file, a pulse outside evaluate or without time points at its corners, rails not 
 spacer when a slot starts, or a clean slot that changes an output or raises the alarm) gives
 no figure.
 
-The runs below are `signoff sim signoff/amiplan.toml upsets --corner C --samples 0` on the
-extracted plane, with the alarm's rail detectors kept as separate gates (doc/failures.rst,
+The runs below are `signoff sim signoff/amiplan.toml upsets --corner C --samples 0` on commit
+443e7f5 and the extracted plane, with the alarm's rail detectors kept as separate gates (doc/failures.rst,
 "Rail dips missed by the alarm").
 
 | Corner | Output-changing | Misses | coverage_pct | narrowest_caught_ps | CPU |

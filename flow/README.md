@@ -79,7 +79,7 @@ long enough to set the alarm, which only the upsets bench measures.
 
 ## Results
 
-The last run gave these figures.
+The flow bench of `signoff run signoff/amiplan.toml` on commit c130b4d gave these figures.
 
 | Figure | Value |
 |---|---|
