@@ -26,7 +26,7 @@ def ramp(edges, start=0.0, width=0.02):
 
 
 def write_record(path, signals, stop_ns):
-    grid = sorted({0.0, stop_ns} | {t for points in signals.values() for t, _ in points})
+    grid = sorted({0.0, stop_ns} | {round(t, 6) for points in signals.values() for t, _ in points})
     grid = np.array(grid)
     columns = [grid * NS]
     for points in signals.values():

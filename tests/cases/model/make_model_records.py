@@ -9,6 +9,8 @@ import numpy as np
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "..", "..", "scripts"))
 from waves import expected_word  # noqa: E402
+sys.path.insert(0, os.path.join(HERE, ".."))
+import make_records as records  # noqa: E402
 
 VDD = 1.8
 NS = 1e-9
@@ -36,16 +38,7 @@ def pulses(spans):
 
 
 def write_record(path, signals, stop_ns):
-    grid = sorted({0.0, stop_ns} | {round(t, 6) for points in signals.values() for t, _ in points})
-    grid = np.array(grid)
-    columns = [grid * NS]
-    for points in signals.values():
-        times, values = zip(*points)
-        columns.append(np.interp(grid, np.array(times), np.array(values)))
-    with open(path, "w") as handle:
-        handle.write(" ".join(["time"] + list(signals)) + "\n")
-        for row in np.array(columns).T:
-            handle.write(" ".join(f"{value:.10e}" for value in row) + "\n")
+    records.write_record(path, signals, stop_ns)
     print(f"make_model_records: {os.path.basename(path)}")
 
 
