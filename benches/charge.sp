@@ -11,7 +11,7 @@
 .model req_delay d_buffer rise_delay=210p fall_delay=300p
 
 .options klu trtol=1
-.tran 50p 600n
+.tran 50p 600n uic
 .control
 set nodes = ( v(vdd_src) v(vdd) v(req) v(ack) )
 save $nodes v(done)

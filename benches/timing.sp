@@ -11,7 +11,7 @@
 .model req_delay d_buffer rise_delay=210p fall_delay=300p
 
 .options klu trtol=1
-.tran 50p 70n
+.tran 50p 70n uic
 .control
 set nodes = ( v(vdd_src) v(req) v(ack) v(s_t) v(s_f) v(d_t) v(d_f) v(p_t) v(p_f) v(xdut.eval) v(xdut.xand.line0) v(xdut.xand.line1) v(xdut.xand.line2) v(xdut.xand.line3) v(xdut.xand.line4) v(xdut.xand.line5) v(xdut.xand.line6) v(xdut.xand.line7) v(xdut.term0) v(xdut.term1) v(xdut.term2) v(xdut.term3) v(xdut.term4) v(xdut.term5) v(xdut.term6) v(xdut.term7) )
 save $nodes v(done)

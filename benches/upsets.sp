@@ -28,7 +28,7 @@ listing runable > upsets_listing.txt
 * can be placed inside evaluate as this corner times it.
 save $nodes
 stop when time > $&calibrate_at
-tran 50p $&stop_at 0 2n
+tran 50p $&stop_at 0 2n uic
 let supply = @vdd[pwl]
 let half = supply[length(supply) - 1] / 2
 let evaluating = (v(xdut.eval) gt half) * (time gt clean_req_rise)

@@ -11,7 +11,7 @@
 .model req_delay d_buffer rise_delay=210p fall_delay=200n
 
 .options klu trtol=1
-.tran 50p 1.75u 0 2n
+.tran 50p 1.75u 0 2n uic
 .control
 set nodes = ( v(vdd_src) v(vlogic_src) v(alarm) v(req) v(ack) v(s_t) v(s_f) v(d_t) v(d_f) v(p_t) v(p_f) v(qs_t) v(qs_f) v(qd_t) v(qd_f) v(qp_t) v(qp_f) )
 save $nodes v(done)

@@ -18,7 +18,7 @@ Afinish_level [finish_late] [stop] finish_level
 .model finish_level dac_bridge out_low=0 out_high=1 t_rise=10p t_fall=10p
 
 .options klu trtol=1
-.tran 50p 70n
+.tran 50p 70n uic
 .control
 set num_threads=1
 set nodes = ( v(vdd_src) v(vdd) v(req) v(ack) v(s_t) v(s_f) v(d_t) v(d_f) v(p_t) v(p_f) )

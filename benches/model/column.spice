@@ -143,7 +143,7 @@ Afinish [dfinish] [stop] finish_level
 .model finish_level dac_bridge out_low=0 out_high=1 t_rise=10p t_fall=10p
 
 .options klu trtol=1
-.tran 50p 40n
+.tran 50p 40n uic
 .control
 set num_threads=1
 set nodes = ( v(vdd_src) v(eval) v(term0) v(term1) v(term2) v(term3) v(term4) v(term5) v(term6) v(term7) v(xcol0.col) v(xcol1.col) v(xcol2.col) v(xcol3.col) v(xcol4.col) v(xcol5.col) v(xcol6.col) v(xcol7.col) v(xcol8.col) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) v(out8) i(vcol0_supply) i(vcol1_supply) i(vcol2_supply) i(vcol3_supply) i(vcol4_supply) i(vcol5_supply) i(vcol6_supply) i(vcol7_supply) i(vcol8_supply) i(vout0) i(vout1) i(vout2) i(vout3) i(vout4) i(vout5) i(vout6) i(vout7) i(vout8) )

@@ -159,7 +159,7 @@ Afinish_level [finish_late] [stop] finish_level
 .model finish_level dac_bridge out_low=0 out_high=1 t_rise=10p t_fall=10p
 
 .options klu trtol=1
-.tran 50p 40n
+.tran 50p 40n uic
 .control
 set num_threads=1
 set nodes = ( v(vdd_src) v(vlogic_src) v(req) v(ack) v(eval) v(eval_b) v(release) v(miss_a) v(miss_b) v(miss_c) v(term0) v(term1) v(term2) v(term3) v(term4) v(term5) v(term6) v(term7) v(hit_term) v(a_t) v(a_f) v(b_t) v(b_f) v(c_t) v(c_f) i(vhs_supply) i(vplane_supply) i(veval) i(veval_b) i(vrelease) i(vack) i(vterm0) i(vterm1) i(vterm2) i(vterm3) i(vterm4) i(vterm5) i(vterm6) i(vterm7) i(vhit_term) )
