@@ -13,7 +13,7 @@
 .options klu trtol=1
 .tran 50p 600n uic
 .control
-set nodes = ( v(vdd_src) v(vdd) v(req) v(ack) )
+set nodes = ( v(vdd_src) v(vdd) v(vlogic_src) v(valarm) v(alarm) v(flag_n) v(req) v(ack) )
 save $nodes v(done)
 stop when v(done) > 0.5
 run

@@ -21,7 +21,7 @@ Vdd vdd_src 0 pwl(0 {up*vdd} {t_ramp} {vdd})
 
 .options klu trtol=1
 .control
-set nodes = ( v(vdd_src) v(vlogic_src) v(rst_n) v(req) v(ack) v(alarm) v(xdut.eval) v(xdut.xhs.x) v(xdut.xhs.xc1.yb) v(xdut.xhs.xc2.yb) v(a_t) v(a_f) v(b_t) v(b_f) v(c_t) v(c_f) v(s_t) v(s_f) v(d_t) v(d_f) v(p_t) v(p_f) v(qs_t) v(qs_f) v(qd_t) v(qd_f) v(qp_t) v(qp_f) )
+set nodes = ( v(vdd_src) v(vlogic_src) v(rst_n) v(req) v(ack) v(alarm) v(flag_n) v(xdut.eval) v(xdut.xhs.x) v(xdut.xhs.xc1.yb) v(xdut.xhs.xc2.yb) v(a_t) v(a_f) v(b_t) v(b_f) v(c_t) v(c_f) v(s_t) v(s_f) v(d_t) v(d_f) v(p_t) v(p_f) v(qs_t) v(qs_f) v(qd_t) v(qd_f) v(qp_t) v(qp_f) )
 save $nodes
 set wr_singlescale
 set wr_vecnames

@@ -13,7 +13,7 @@
 .options klu trtol=1
 .tran 50p 70n uic
 .control
-set nodes = ( v(vdd_src) v(req) v(ack) v(s_t) v(s_f) v(d_t) v(d_f) v(p_t) v(p_f) v(xdut.eval) v(xdut.xand.line0) v(xdut.xand.line1) v(xdut.xand.line2) v(xdut.xand.line3) v(xdut.xand.line4) v(xdut.xand.line5) v(xdut.xand.line6) v(xdut.xand.line7) v(xdut.term0) v(xdut.term1) v(xdut.term2) v(xdut.term3) v(xdut.term4) v(xdut.term5) v(xdut.term6) v(xdut.term7) )
+set nodes = ( v(vdd_src) v(vlogic_src) v(alarm) v(flag_n) v(req) v(ack) v(s_t) v(s_f) v(d_t) v(d_f) v(p_t) v(p_f) v(xdut.eval) v(xdut.xand.line0) v(xdut.xand.line1) v(xdut.xand.line2) v(xdut.xand.line3) v(xdut.xand.line4) v(xdut.xand.line5) v(xdut.xand.line6) v(xdut.xand.line7) v(xdut.term0) v(xdut.term1) v(xdut.term2) v(xdut.term3) v(xdut.term4) v(xdut.term5) v(xdut.term6) v(xdut.term7) )
 save $nodes v(done)
 stop when v(done) > 0.5
 run

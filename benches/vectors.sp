@@ -13,7 +13,7 @@
 .options klu trtol=1
 .tran 50p 1.75u 0 2n uic
 .control
-set nodes = ( v(vdd_src) v(vlogic_src) v(alarm) v(req) v(ack) v(s_t) v(s_f) v(d_t) v(d_f) v(p_t) v(p_f) v(qs_t) v(qs_f) v(qd_t) v(qd_f) v(qp_t) v(qp_f) )
+set nodes = ( v(vdd_src) v(vlogic_src) v(alarm) v(flag_n) v(req) v(ack) v(s_t) v(s_f) v(d_t) v(d_f) v(p_t) v(p_f) v(qs_t) v(qs_f) v(qd_t) v(qd_f) v(qp_t) v(qp_f) )
 save $nodes v(done)
 stop when v(done) > 0.5
 run

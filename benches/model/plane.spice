@@ -55,7 +55,8 @@ Xodt vss_rail ack 0 0 vlogic vlogic qd_t sky130_fd_sc_hd__dlxtn_1
 Xodf vss_rail ack 0 0 vlogic vlogic qd_f sky130_fd_sc_hd__dlxtn_1
 Xopt vss_rail ack 0 0 vlogic vlogic qp_t sky130_fd_sc_hd__dlxtn_1
 Xopf vss_rail ack 0 0 vlogic vlogic qp_f sky130_fd_sc_hd__dlxtn_1
-Xalarm vss_rail vss_rail vss_rail vss_rail vss_rail vss_rail req ack rst_n alarm vlogic 0 amiplan_alarm
+Xalarm vss_rail vss_rail vss_rail vss_rail vss_rail vss_rail req ack rst_n flag_high alarm vlogic 0 amiplan_alarm
+Rflag flag_high vlogic 1
 Rrail vss_rail 0 1
 
 * load eval with the six OR columns' precharge gates
