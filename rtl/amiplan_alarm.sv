@@ -10,6 +10,7 @@ module amiplan_alarm (
   input  logic req,
   input  logic ack,
   input  logic rst_n,
+  input  logic flag_n,
   output logic alarm
 );
 
@@ -23,20 +24,24 @@ module amiplan_alarm (
     else armed <= 1'b1;
 
   // capture the raw rails at ack rise
+  // Each rail drives only the D pin of its own flip-flop. The word needs no
+  // reset, since loaded masks it until the first capture, but an
+  // asynchronous set gives the kit's dfstp_1, whose setup time at the slow
+  // Liberty corner is about 110 ps shorter than that of dfrtp_1 or dfxtp_1,
+  // and a known word from reset on.
+  logic [5:0] word;
+  always_ff @(posedge ack or negedge rst_n)
+    if (!rst_n) word <= 6'b111111;
+    else word <= rails;
+
   // loaded marks the first ack rise after reset, which always follows a req
   // rise. It is not taken from armed, because req rise to ack rise (1.36 ns
   // at ff_hot) is too short for a flip-flop clocked by req's slow edge at the
   // slow Liberty corner.
-  logic [5:0] word;
   logic loaded;
   always_ff @(posedge ack or negedge rst_n)
-    if (!rst_n) begin
-      word <= 6'b0;
-      loaded <= 1'b0;
-    end else begin
-      word <= rails;
-      loaded <= 1'b1;
-    end
+    if (!rst_n) loaded <= 1'b0;
+    else loaded <= 1'b1;
 
   // check pairs and parity of the captured word
   logic word_bad;
@@ -51,72 +56,18 @@ module amiplan_alarm (
     if (!rst_n) word_flag <= 1'b0;
     else word_flag <= word_flag | (loaded & word_bad);
 
-  // detect a pair at 11 and a rail lost while req is high
-  // Each pair and each rail has its own instance, so every rail drives the
-  // same cells.
-  logic [2:0] both_seen;
-  logic [5:0] lost;
-  for (genvar pair = 0; pair < 3; pair++) begin : pairs
-    amiplan_alarm_pair check (
-      .rail_t(rails[2 * pair + 1]), .rail_f(rails[2 * pair]), .req(req), .seen(both_seen[pair])
-    );
-  end
-  for (genvar rail = 0; rail < 6; rail++) begin : watch
-    amiplan_alarm_rail check (.rail(rails[rail]), .req(req), .lost(lost[rail]));
-  end
-
-  // hold any detector event until reset
+  // hold a checker flag until reset
+  // The checker pulls flag_n low for a pair at 11 or a lost rail, and holds
+  // it low for at least 1.28 ns. The latch is a set-dominant gate loop, so
+  // its set path has no clocked cell. A flip-flop with an asynchronous set
+  // would do as well, but it would need both a set and a reset pin and a
+  // clock that it never uses, which static timing would then time; the loop
+  // needs one disabled arc in the SDC and nothing else.
   logic event_set;
-  logic event_flag;
-  assign event_set = armed & (|both_seen | |lost);
+  (* keep *) logic event_flag;
+  assign event_set = armed & ~flag_n;
   assign event_flag = event_set | (event_flag & rst_n);
 
   assign alarm = word_flag | event_flag;
-
-endmodule
-
-// pair at 11 detector
-// The latch is a gate loop, set-dominant and cleared only while req is low.
-// A clocked cell or a set pin needs more pulse width than an upset gives.
-(* keep_hierarchy *)
-module amiplan_alarm_pair (
-  input  logic rail_t,
-  input  logic rail_f,
-  input  logic req,
-  output logic seen
-);
-
-  // Keep the NAND2 pair, so that synthesis does not build the set path from
-  // the rail detectors' inverted rails and an OAI.
-  (* keep *) logic both_n;
-  (* keep *) logic hold_n;
-  assign both_n = ~(rail_t & rail_f);
-  assign hold_n = ~(seen & req);
-  assign seen = ~(both_n & hold_n);
-
-endmodule
-
-// rail lost detector
-(* keep_hierarchy *)
-module amiplan_alarm_rail (
-  input  logic rail,
-  input  logic req,
-  output logic lost
-);
-
-  // record that the rail has been high
-  logic seen;
-  assign seen = rail | (seen & req);
-
-  // flag the rail low again while req is still high
-  // Keep the set path as an inverter, a NAND3 and a NAND2. Mapped freely, it
-  // became one OAI whose two series pull-ups missed dips of 150 ps at ss_cold.
-  (* keep *) logic rail_low;
-  (* keep *) logic drop_n;
-  (* keep *) logic hold_n;
-  assign rail_low = ~rail;
-  assign drop_n = ~(rail_low & seen & req);
-  assign hold_n = ~(lost & req);
-  assign lost = ~(drop_n & hold_n);
 
 endmodule

@@ -8,7 +8,7 @@ read_liberty -lib $liberty
 read_slang rtl/amiplan_alarm.sv
 
 # map to the kit's cells
-# The detector latches are gate loops, which Yosys reports as logic loops.
+# The event latch is a gate loop, which Yosys reports as a logic loop.
 synth -top amiplan_alarm -flatten
 dfflibmap -liberty $liberty
 abc -liberty $liberty -dont_use *lpflow* -dont_use *probe*

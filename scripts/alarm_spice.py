@@ -6,7 +6,7 @@ import json
 import re
 import sys
 
-PORTS = ("s_t", "s_f", "d_t", "d_f", "p_t", "p_f", "req", "ack", "rst_n", "alarm")
+PORTS = ("s_t", "s_f", "d_t", "d_f", "p_t", "p_f", "req", "ack", "rst_n", "flag_n", "alarm")
 SUPPLIES = {"VPWR": "vlogic", "VPB": "vlogic", "VGND": "vss", "VNB": "vss"}
 
 

@@ -35,7 +35,7 @@ def test_pins_follow_the_kit_order_by_name():
     out = io.StringIO()
     assert alarm_spice.write_netlist(design, kit, out) == 3
     text = out.getvalue()
-    assert ".subckt amiplan_alarm s_t s_f d_t d_f p_t p_f req ack rst_n alarm vlogic vss" in text
+    assert ".subckt amiplan_alarm s_t s_f d_t d_f p_t p_f req ack rst_n flag_n alarm vlogic vss" in text
     cells = instances(text)
     # the JSON lists Q first and CLK last, the kit CLK D RESET_B, supplies, Q
     assert cells["sky130_fd_sc_hd__dfrtp_1"] == ["ack", "s_t", "rst_n", "vss", "vss",
@@ -70,11 +70,12 @@ def test_open_input_fails():
         alarm_spice.write_netlist(broken, kit, io.StringIO())
 
 
-def test_missing_port_fails():
-    print("alarm_spice test: a port missing")
+@pytest.mark.parametrize("port", ["rst_n", "flag_n"])
+def test_missing_port_fails(port):
+    print(f"alarm_spice test: port {port} missing")
     design, kit = load()
-    del design["modules"]["amiplan_alarm"]["ports"]["rst_n"]
-    with pytest.raises(ValueError, match="rst_n"):
+    del design["modules"]["amiplan_alarm"]["ports"][port]
+    with pytest.raises(ValueError, match=port):
         alarm_spice.write_netlist(design, kit, io.StringIO())
 
 
