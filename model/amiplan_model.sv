@@ -7,6 +7,7 @@ module amiplan_model (
   input  logic rst_n,                          // active-low reset
   output logic s_t, s_f, d_t, d_f, p_t, p_f,   // dual-rail outputs, all low between vectors
   output logic ack,
+  output logic flag_n,                         // checker flag, active low
   output real  delay_ns,                       // req rise to the last valid output, this vector
   output real  eval_charge_fc,                 // array-supply charge of this evaluate phase
   output real  precharge_charge_fc             // and of the following precharge phase
@@ -269,6 +270,49 @@ module amiplan_model (
     disable handshake;
     drive_spacer();
     ack = 0;
+  end
+
+  // watch the output rails as the array's checker does
+  amiplan_model_checker rail_checker (
+    .rails({s_t, s_f, d_t, d_f, p_t, p_f}), .req, .ack, .rst_n, .flag_n
+  );
+
+endmodule
+
+// checker of the output rails
+// flag_n falls while req is high for a pair at 11, or for a pair that has had
+// a rail high in this request and is back at 00. Once low it stays low until
+// req and ack are both low, when the checker precharges, and it is high
+// during reset. The model has no delay here: the array's checker flags from
+// the glitch that moves its rails.
+module amiplan_model_checker (
+  input  logic [5:0] rails,   // s_t s_f d_t d_f p_t p_f, the other rail of a pair at index ^ 1
+  input  logic req,
+  input  logic ack,
+  input  logic rst_n,
+  output logic flag_n
+);
+
+  localparam int PAIRS = 3;
+
+  logic [PAIRS - 1:0] completed;
+
+  initial begin
+    completed = '0;
+    flag_n = 1'b1;
+  end
+
+  always @(rails, req, ack, rst_n) begin
+    if (rst_n !== 1'b1 || (req === 1'b0 && ack === 1'b0)) begin
+      completed = '0;
+      flag_n = 1'b1;
+    end else if (req === 1'b1) begin
+      for (int pair = 0; pair < PAIRS; pair++) begin
+        if (rails[2 * pair +: 2] === 2'b11) flag_n = 1'b0;
+        if (completed[pair] && rails[2 * pair +: 2] === 2'b00) flag_n = 1'b0;
+        if (rails[2 * pair] === 1'b1 || rails[2 * pair + 1] === 1'b1) completed[pair] = 1'b1;
+      end
+    end
   end
 
 endmodule

@@ -8,6 +8,7 @@ module amiplan_model_vectors;
   logic rst_n = 0;
   logic s_t, s_f, d_t, d_f, p_t, p_f;
   logic ack;
+  logic flag_n;
   real delay_ns, eval_charge_fc, precharge_charge_fc;
   logic [5:0] word;
 

@@ -13,12 +13,12 @@ module amiplan_alarm_tb;
   logic a_t, a_f, b_t, b_f, c_t, c_f;
   logic req, rst_n;
   logic s_t, s_f, d_t, d_f, p_t, p_f;
-  logic ack;
+  logic ack, flag_n;
   real delay_ns, eval_charge_fc, precharge_charge_fc;
 
   amiplan_model model (
     .a_t, .a_f, .b_t, .b_f, .c_t, .c_f, .req, .rst_n,
-    .s_t, .s_f, .d_t, .d_f, .p_t, .p_f, .ack,
+    .s_t, .s_f, .d_t, .d_f, .p_t, .p_f, .ack, .flag_n,
     .delay_ns, .eval_charge_fc, .precharge_charge_fc
   );
 
@@ -38,24 +38,54 @@ module amiplan_alarm_tb;
     assign rails[i] = ((crossed[i] | hold[i]) & ~kill[i]) ^ flip[i];
   end
 
+  // show the model's checker the rails after the injection
+  // The checker sits on the array's output rails beside the alarm block, so
+  // an upset of a rail reaches both.
+  initial force model.rail_checker.rails = rails;
+
+  // pull flag_n low from outside the checker, only to test the arming
+  logic flag_pull;
+  logic flag_to_alarm;
+  assign flag_to_alarm = flag_n & ~flag_pull;
+
   logic alarm;
 
   amiplan_alarm dut (
     .s_t(rails[5]), .s_f(rails[4]), .d_t(rails[3]), .d_f(rails[2]), .p_t(rails[1]), .p_f(rails[0]),
-    .req, .ack, .rst_n, .alarm
+    .req, .ack, .rst_n, .flag_n(flag_to_alarm), .alarm
   );
 
   // keep the score
   string case_name, case_note;
   int case_misses, failures, cases;
-  bit alarm_rose;
+  bit alarm_rose, flag_fell;
 
   always @(posedge alarm) alarm_rose = 1'b1;
+  always @(negedge flag_n) flag_fell = 1'b1;
 
   function automatic logic [5:0] code_of(input int vector);
     logic a, b, c;
     {a, b, c} = vector[2:0];
     return {a, !a, b, !b, c, !c};
+  endfunction
+
+  // the output word of a vector, rails indexed as above
+  function automatic logic [5:0] word_of(input int vector);
+    logic s, d, p;
+    s = ^vector[2:0];
+    d = (vector[2] & vector[1]) | (vector[2] & vector[0]) | (vector[1] & vector[0]);
+    p = s ^ d;
+    return {s, !s, d, !d, p, !p};
+  endfunction
+
+  // the first vector whose word holds a rail at a level
+  function automatic int vector_with(input int rail, input logic level);
+    logic [5:0] word;
+    for (int vector = 0; vector < 8; vector++) begin
+      word = word_of(vector);
+      if (word[rail] === level) return vector;
+    end
+    return -1;
   endfunction
 
   function automatic string rail_name(input int rail);
@@ -78,16 +108,25 @@ module amiplan_alarm_tb;
       miss($sformatf("alarm %b %s, expected %b", alarm, when, want));
   endtask
 
+  task automatic expect_flag(input logic want, input string when);
+    if (flag_n !== want)
+      miss($sformatf("flag_n %b %s, expected %b", flag_n, when, want));
+  endtask
+
+  // A quiet run raises no alarm, and the checker's flag never falls in it.
   task automatic expect_quiet(input string when);
     if (alarm_rose)
       miss($sformatf("alarm has risen %s", when));
     else if (alarm !== 1'b0)
       miss($sformatf("alarm %b %s", alarm, when));
+    else if (flag_fell)
+      miss($sformatf("flag_n has fallen %s", when));
   endtask
 
   // reset the array and the alarm, and clear every injection
   task automatic reset_all();
     {swap, copy, kill, hold, flip} = '0;
+    flag_pull = 1'b0;
     {a_t, a_f, b_t, b_f, c_t, c_f} = '0;
     req = 1'b0;
     rst_n = 1'b0;
@@ -95,6 +134,7 @@ module amiplan_alarm_tb;
     rst_n = 1'b1;
     #2;
     alarm_rose = 1'b0;
+    flag_fell = 1'b0;
   endtask
 
   task automatic begin_case(input string name);
@@ -334,19 +374,102 @@ module amiplan_alarm_tb;
     end_case();
   endtask
 
+  // upset one rail of a valid word, and let it recover before ack rises
+  // A dip takes the valid rail down and leaves its pair at 00, a rise takes
+  // the low rail up and leaves it at 11. The captured word is clean, so only
+  // the checker's flag can raise the alarm, and it must do so at once.
+  task automatic flag_before_ack(input int rail, input bit dip);
+    int vector;
+    string kind;
+    kind = "rise";
+    if (dip) kind = "dip";
+    begin_case($sformatf("flag_%s_%s", kind, rail_name(rail)));
+    vector = vector_with(rail, dip);
+    handshake(code_of(vector));
+    fork
+      handshake(code_of(vector));
+      begin
+        @(posedge req);
+        wait ((from_model[5] | from_model[4]) & (from_model[3] | from_model[2])
+              & (from_model[1] | from_model[0]));
+        #(GLITCH);
+        expect_quiet("while the word is valid, before the upset");
+        expect_flag(1'b1, "while the word is valid, before the upset");
+        glitch(rail);
+        expect_flag(1'b0, $sformatf("after a %s of %s", kind, rail_name(rail)));
+        expect_alarm(1'b1, $sformatf("after a %s of %s, before ack rise", kind, rail_name(rail)));
+        if (ack === 1'b1) miss("ack rose before the upset had ended");
+        @(negedge req);
+        #(SETTLE);
+        expect_flag(1'b0, "after req fell");
+        @(negedge ack);
+        #(SETTLE);
+        expect_flag(1'b1, "once req and ack are both low");
+      end
+    join
+    handshake(code_of(vector ^ 7), 1, "at the next clean handshake's ack rise");
+    #20;
+    expect_alarm(1'b1, "20 ns after the last handshake");
+    end_case();
+  endtask
+
+  // upset a rail 1 ps before req falls, and hold it until the spacer
+  // The checker holds flag_n low from the upset until req and ack are both
+  // low, so the alarm has that long to set even though req falls at once.
+  task automatic flag_at_req_fall(input bit dip);
+    int vector;
+    string upset;
+    upset = "p_f rose";
+    if (dip) upset = "p_t dipped";
+    begin_case(dip ? "flag_at_req_fall_dip" : "flag_at_req_fall_rise");
+    vector = vector_with(1, 1'b1);
+    handshake(code_of(vector));
+    fork
+      handshake(code_of(vector));
+      begin
+        next_ack_rise();
+        #(REQ_HOLD - SETTLE);
+        expect_quiet("1 ps before req falls, before the upset");
+        if (dip) kill[1] = 1'b1;
+        else flip[0] = 1'b1;
+        @(negedge req);
+        #(SETTLE);
+        expect_flag(1'b0, "after req fell");
+        expect_alarm(1'b1, $sformatf("after %s 1 ps before req fell", upset));
+        // take p_f down again before the other rails return to the spacer
+        #(GLITCH);
+        flip = '0;
+        @(negedge ack);
+        #(SETTLE);
+        expect_flag(1'b1, "once req and ack are both low");
+        kill = '0;
+      end
+    join
+    handshake(code_of(vector ^ 7), 1, "at the next clean handshake's ack rise");
+    #20;
+    expect_alarm(1'b1, "20 ns after the last handshake");
+    end_case();
+  endtask
+
   // keep the alarm disarmed until the first request after reset
+  // A pair at 11 while req is low does not reach the checker's flag, and a
+  // flag pulled low from outside before the first request must not set the
+  // alarm either, since reset may be released while the checker still holds
+  // one.
   task automatic unarmed();
     begin_case("unarmed_before_first_request");
     copy[4] = 1'b1;
     flip[5] = 1'b1;
+    flag_pull = 1'b1;
     #2;
     flip = '0;
     copy = '0;
+    flag_pull = 1'b0;
     #1;
     handshake(code_of(2));
     handshake(code_of(5));
     #20;
-    expect_quiet("after a pair at 11 before the first request");
+    expect_quiet("after a pair at 11 and a low flag_n before the first request");
     end_case();
   endtask
 
@@ -367,9 +490,10 @@ module amiplan_alarm_tb;
     {a_t, a_f, b_t, b_f, c_t, c_f} = '0;
     #2;
 
-    // Judge only what follows the release, because a rail that falls as
-    // reset is asserted can set a detector in the same step that clears armed.
+    // Judge only what follows the release, because the rails fall in the
+    // same step as reset clears armed.
     alarm_rose = 1'b0;
+    flag_fell = 1'b0;
     rst_n = 1'b1;
     #2;
     handshake(code_of(3));
@@ -395,6 +519,7 @@ module amiplan_alarm_tb;
     rst_n = 1'b0;
     #(SETTLE);
     expect_alarm(1'b0, "in reset with ack high");
+    expect_flag(1'b1, "in reset with ack high");
     #1;
     req = 1'b0;
     #0.5;
@@ -404,6 +529,7 @@ module amiplan_alarm_tb;
     #2;
     expect_alarm(1'b0, "after reset");
     alarm_rose = 1'b0;
+    flag_fell = 1'b0;
     handshake(code_of(1));
     handshake(code_of(6));
     expect_quiet("over clean handshakes after reset");
@@ -430,6 +556,12 @@ module amiplan_alarm_tb;
     glitch_before_req_fall(1'b1);
     glitch_after_ack_rise(1'b0);
     glitch_after_ack_rise(1'b1);
+    for (int rail = 5; rail >= 0; rail--) begin
+      flag_before_ack(rail, 1'b0);
+      flag_before_ack(rail, 1'b1);
+    end
+    flag_at_req_fall(1'b0);
+    flag_at_req_fall(1'b1);
     late_fall_into_request();
     late_fall_before_request();
     unarmed();
