@@ -282,6 +282,21 @@ def test_model_behaviour_cases(tmp_path):
     assert rows["pair00"]["ack"] == "0" and rows["pair00_after_req"]["ack"] == "0"
     assert rows["reset_midway"]["ack"] == "0" and rows["reset_midway_later"]["ack"] == "0"
     assert rows["vector1"]["word"] == "100110" and rows["vector1"]["ack"] == "1"
+    # the model's own rails never give the checker a reason to flag
+    assert all(row["flag_n"] == "1" for row in rows.values())
+
+
+def test_model_checker_cases(tmp_path):
+    print("model test: the checker's flag_n on rails driven by hand in Icarus")
+    result = run_model(tmp_path, case("checker_cases.sv"))
+    assert result.returncode == 0 and "ERROR" not in result.stdout + result.stderr
+    rows = dict(line.split()[1:3] for line in result.stdout.splitlines() if line.startswith("flag "))
+    assert rows == {
+        "reset_with_pair_at_11": "1", "idle_with_pair_at_11": "1", "valid_word": "1",
+        "pair_at_11": "0", "pair_at_11_after_req_fall": "0", "pair_at_11_after_ack_fall": "1",
+        "lost_rail": "0", "spacer_after_req_fall": "1", "late_rise_before_ack": "1",
+        "incomplete_pair": "1", "reset_while_flagged": "1",
+    }
 
 
 def test_model_sums_its_stages(tmp_path):

@@ -7,14 +7,15 @@ module model_cases;
   logic req = 0;
   logic rst_n = 0;
   logic s_t, s_f, d_t, d_f, p_t, p_f;
-  logic ack;
+  logic ack, flag_n;
   real delay_ns, eval_charge_fc, precharge_charge_fc;
 
   amiplan_model dut (.*);
 
   task automatic show(string name);
-    $display("case %s word %b ack %0d delay_ns %.4f eval_fc %.3f precharge_fc %.3f", name,
-             {s_t, s_f, d_t, d_f, p_t, p_f}, ack, delay_ns, eval_charge_fc, precharge_charge_fc);
+    $display("case %s word %b ack %0d flag_n %b delay_ns %.4f eval_fc %.3f precharge_fc %.3f", name,
+             {s_t, s_f, d_t, d_f, p_t, p_f}, ack, flag_n, delay_ns, eval_charge_fc,
+             precharge_charge_fc);
   endtask
 
   // finish a handshake and return to idle
