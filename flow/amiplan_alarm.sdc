@@ -4,14 +4,15 @@
 # Each is the least over the five corners, their mismatch samples and the
 # crossing ff at 1.98 V and -40 C, which gives them all with its 30 samples.
 # They are rounded down to 10 ps, except the rail margin, which is kept to
-# the picosecond because the capture setup at the slow corner is within 5 ps
-# of it.
+# the picosecond because the rails' capture at the slow corner sets the
+# block's setup slack.
 set handshake 3.75
 set ack_after_req 1.23
 set rail_margin 0.378
 set rail_hold 0.81
 
 # rail, ack and req edges, 10 to 90%, the slowest of ss_cold and ff_hot
+# flag_n's edge is not measured yet, so the rails' edge stands for it.
 set rail_transition 0.13
 set ack_transition 0.14
 set req_transition 0.73
@@ -44,6 +45,13 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__dlxtp_1 -pin Q [get_ports rst_n]
 set_input_delay -clock ack -max [expr {$handshake - $ack_after_req - $reset_lead}] [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
 
+# checker flag
+# flag_n is asynchronous: the checker pulls it low at any time in a request
+# and holds it low at least 1.28 ns, and only the event latch reads it, a
+# gate loop that static timing does not judge, so no path from it is timed.
+set_input_transition $rail_transition [get_ports flag_n]
+set_false_path -from [get_ports flag_n]
+
 # alarm, about one flip-flop input of the host
 # The alarm is a sticky level that the host reads without a clock.
 set_load 0.002 [get_ports alarm]
@@ -53,11 +61,11 @@ set_false_path -to [get_ports alarm]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# cut each detector loop on both of its arcs
-# The pair, rail and event detectors are set-dominant latches made of gates.
-# Static timing can't judge them, so every arc of their loops is disabled,
-# found from the loop's named net. Both arcs of a two-gate loop are named,
-# because the timer may cut either one.
+# cut the event latch's loop on both of its arcs
+# The event latch is a set-dominant latch made of gates. Static timing can't
+# judge it, so every arc of its loop is disabled, found from the loop's named
+# net. Both arcs of a two-gate loop are named, because the timer may cut
+# either one.
 proc cut_loop {net} {
   set driver [get_cells -of_objects [get_pins -of_objects $net -filter "direction == output"]]
   set driver_name [get_full_name $driver]
@@ -87,13 +95,13 @@ proc cut_loop {net} {
 }
 
 set loop_arcs 0
-foreach net [get_nets {*check.seen *check.lost event_flag}] {
+foreach net [get_nets event_flag] {
   incr loop_arcs [cut_loop $net]
 }
 
-# stop on a netlist whose loops no longer match the block's 16 latches
-# Each of the 12 rail latches and the 3 pair latches has two arcs, and the
-# event latch has one.
-if {$loop_arcs != 31} {
-  error "amiplan_alarm.sdc cut $loop_arcs loop arcs, not 31"
+# stop on a netlist whose loop no longer matches the block's one latch
+# The event latch is a NAND2 of event_flag and rst_n into the OAI21 that
+# drives event_flag, a loop of two arcs.
+if {$loop_arcs != 2} {
+  error "amiplan_alarm.sdc cut $loop_arcs loop arcs, not 2"
 }

@@ -25,7 +25,7 @@ CORNERS = ("slow", "fast")
 COUNTS = ("slew_violations", "capacitance_violations", "fanout_violations", "antenna_violations",
           "placement_violations", "unrouted_nets", "unnamed_loop_cuts")
 RAILS = ("s_t", "s_f", "d_t", "d_f", "p_t", "p_f")
-CAPTURE = "sky130_fd_sc_hd__dfrtp_1"
+CAPTURE = "sky130_fd_sc_hd__dfstp_1/D"
 
 
 class FlowError(Exception):
@@ -58,7 +58,7 @@ def parse_report(text):
         else:
             figures[name] = number(value, name)
     wanted = [f"{kind}_slack_{corner}" for kind in ("setup", "hold") for corner in CORNERS]
-    wanted += list(COUNTS) + ["ack_clock_pins", "cells", "cell_area_um2", "die_area_um2"]
+    wanted += list(COUNTS) + ["ack_clock_pins", "flag_pins", "cells", "cell_area_um2", "die_area_um2"]
     missing = [name for name in wanted if name not in figures]
     for name in wanted[:4]:
         # the timer gives a slack of about 1e30 when it finds no path
@@ -76,14 +76,18 @@ def count_drc(text):
 
 
 def rail_mismatches(rails):
-    """Count rails whose loads differ from s_t's, or that reach no capture flip-flop."""
-    reference = rails["s_t"]
-    return sum(1 for rail in RAILS if rails[rail] != reference or CAPTURE not in rails[rail])
+    """Count rails that drive anything but the D pin of one capture flip-flop."""
+    return sum(1 for rail in RAILS if rails[rail] != [CAPTURE])
 
 
 def ack_clock_pins(netlist):
     """Count the register clock pins that ack drives in the synthesised netlist."""
     return len(re.findall(r"\.CLK\(ack\)", netlist))
+
+
+def flag_pins(netlist):
+    """Count the cell pins that flag_n drives in the synthesised netlist."""
+    return len(re.findall(r"\.\w+\(flag_n\)", netlist))
 
 
 def figures_of(report, drc, netlist):
@@ -96,6 +100,10 @@ def figures_of(report, drc, netlist):
     if expected_clock_pins == 0:
         raise FlowError("ack drives no clock pin in the synthesised netlist")
     violations["ack_tree"] = int(figures["ack_clock_pins"] != expected_clock_pins)
+    expected_flag_pins = flag_pins(netlist)
+    if expected_flag_pins == 0:
+        raise FlowError("flag_n drives no pin in the synthesised netlist")
+    violations["flag_loads"] = int(figures["flag_pins"] != expected_flag_pins)
     return {
         "violations": sum(violations.values()),
         "setup_slack_ns": min(figures[f"setup_slack_{corner}"] for corner in CORNERS),

@@ -52,14 +52,17 @@ foreach line [split $edges "\n"] {
 }
 figure unnamed_loop_cuts $stray_cuts
 
-# list what each rail and ack drive
+# list the cell and pin that each rail drives, and count what flag_n and ack
+# drive
 foreach port {s_t s_f d_t d_f p_t p_f} {
-  set cells {}
+  set loads {}
   foreach pin [get_pins -of_objects [get_nets $port] -filter "direction == input"] {
-    lappend cells [get_name [get_lib_cells -of_objects [get_cells -of_objects $pin]]]
+    set cell [get_name [get_lib_cells -of_objects [get_cells -of_objects $pin]]]
+    lappend loads "$cell/[get_property $pin lib_pin_name]"
   }
-  figure rail_loads "$port [lsort $cells]"
+  figure rail_loads "$port [lsort $loads]"
 }
+figure flag_pins [llength [get_pins -of_objects [get_nets flag_n] -filter "direction == input"]]
 set clock_pins 0
 foreach pin [get_pins -of_objects [get_nets ack] -filter "direction == input"] {
   if {[get_property $pin is_register_clock]} {

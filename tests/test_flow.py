@@ -11,7 +11,8 @@ sys.path.insert(0, os.path.join(ROOT, "flow"))
 from amiplan_alarm_flow import FlowError, count_drc, figures_of  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases", "flow")
-NETLIST = "".join(f"  sky130_fd_sc_hd__dfrtp_1 _{n}_ (\n    .CLK(ack),\n" for n in range(8))
+NETLIST = "".join(f"  sky130_fd_sc_hd__dfstp_1 _{n}_ (\n    .CLK(ack),\n" for n in range(8))
+NETLIST += "  sky130_fd_sc_hd__o21ai_0 _8_ (\n    .A1(flag_n),\n"
 
 
 def text(name):
@@ -33,6 +34,7 @@ def test_known_answer():
     assert figures["hold_slack_ns"] == pytest.approx(0.2906, abs=1e-4)
     assert figures["violations"] == 0
     assert violations["rail_mismatches"] == 0 and violations["ack_tree"] == 0
+    assert violations["flag_loads"] == 0
 
 
 def test_worst_corner_in_the_other_order():
@@ -64,9 +66,37 @@ def test_violations_add_up():
 
 def test_rail_with_other_loads():
     print("flow test: a rail behind a buffer")
-    report = replace(text("report_known.log"), "rail_loads d_f", "d_f sky130_fd_sc_hd__buf_1")
+    report = replace(text("report_known.log"), "rail_loads d_f", "d_f sky130_fd_sc_hd__buf_1/A")
     _, violations, _ = figures_of(report, 0, NETLIST)
     assert violations["rail_mismatches"] == 1
+
+
+def test_rail_with_a_second_load():
+    print("flow test: a rail that drives a gate besides its flip-flop")
+    report = replace(text("report_known.log"), "rail_loads p_t",
+                     "p_t sky130_fd_sc_hd__dfstp_1/D sky130_fd_sc_hd__nand2_1/A")
+    _, violations, _ = figures_of(report, 0, NETLIST)
+    assert violations["rail_mismatches"] == 1
+
+
+def test_rail_on_the_wrong_pin():
+    print("flow test: a rail that reaches its flip-flop's clock")
+    report = replace(text("report_known.log"), "rail_loads s_f", "s_f sky130_fd_sc_hd__dfstp_1/CLK")
+    _, violations, _ = figures_of(report, 0, NETLIST)
+    assert violations["rail_mismatches"] == 1
+
+
+def test_flag_with_other_loads():
+    print("flow test: flag_n buffered onto two pins")
+    report = replace(text("report_known.log"), "flag_pins", "2")
+    _, violations, _ = figures_of(report, 0, NETLIST)
+    assert violations["flag_loads"] == 1
+
+
+def test_netlist_without_flag_fails():
+    print("flow test: a netlist in which flag_n drives nothing")
+    with pytest.raises(FlowError, match="flag_n"):
+        figures_of(text("report_known.log"), 0, NETLIST.replace("(flag_n)", "(rst_n)"))
 
 
 def test_clock_tree_on_ack():
