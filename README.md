@@ -242,7 +242,10 @@ hit_term, the miss lines and the replica changed no output.
 `eval_charge_fc` and `precharge_charge_fc`. It follows the 4-phase handshake, gives the word
 of each complete code, holds every rail low for a code with a pair at 11 while ack still
 rises, and never raises ack for a code with a pair at 00. Reset holds the outputs at the
-spacer and ack low.
+spacer and ack low. Its `flag_n` output behaves as the checker's: it falls while req is high
+for a pair at 11 or for a pair that has completed and is back at 00, stays low until req and
+ack are both low, and is high during reset. The alarm's logic bench drives the alarm block
+through it, and shows the model's checker the rails after its injected upsets.
 
 The delay from req rise to the last output is the sum of six stages, and the charge of each
 phase is the sum of its blocks' charges.
