@@ -6,7 +6,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from waves import (MeasureError, expected_word, extreme, first_crossing,  # noqa: E402
-                   handshake_windows, print_figures, signal, supply_level)
+                   handshake_windows, print_figures, require_clean, signal, supply_level)
 
 PAIRS = ("s", "d", "p")
 
@@ -17,6 +17,7 @@ def measure(waves, vectors):
     half = vdd / 2
     req, ack, evl = signal(waves, "v(req)"), signal(waves, "v(ack)"), signal(waves, "v(xdut.eval)")
     windows = handshake_windows(time, req, half, vectors)
+    require_clean(waves, windows[0]["req_rise"])
     delays, margins, fall_margins, droops, strays = [], [], [], [], []
     for window in windows:
         vector, start, end = window["vector"], window["start"], window["end"]

@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from waves import (MeasureError, crossings, expected_word, first_crossing,  # noqa: E402
+from waves import (MeasureError, crossings, expected_word, false_flags, first_crossing,  # noqa: E402
                    handshake_windows, read_vectors, read_wrdata, signal, supply_level, value_at,
                    word_errors)
 
@@ -45,6 +45,13 @@ def count_errors(waves, vectors, report=print):
         inside = (time >= start) & (time <= end)
         if np.any(alarm[inside] > alarm_half):
             error(window, "alarm raised")
+
+        # count flag_n pulled low, from this req rise to the next
+        # The first window starts only at req rise, because flag_n follows the
+        # vdd ramp before it, and the windows then tile the record.
+        flags = false_flags(waves, window["req_rise"], end, names=("flag_n",))
+        if flags:
+            error(window, flags[0][1])
 
         rise_times = crossings(time, ack, half, True)
         rise_times = rise_times[(rise_times >= start) & (rise_times < end)]

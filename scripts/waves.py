@@ -11,10 +11,17 @@ class MeasureError(Exception):
 
 
 def read_wrdata(path):
-    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    Leading lines that start with * are skipped, so that a synthetic record can
+    name its generator.
+    """
     try:
         with open(path) as handle:
-            header = handle.readline().split()
+            header = handle.readline()
+            while header.startswith("*"):
+                header = handle.readline()
+            header = header.split()
             rows = [line.split() for line in handle if line.strip()]
     except OSError as error:
         raise MeasureError(f"can't read {path}: {error}") from error
@@ -94,6 +101,37 @@ def integrate(time, values, start, stop):
     v = np.concatenate(([value_at(time, values, start)], values[inside],
                         [value_at(time, values, stop)]))
     return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2)
+
+
+def false_flags(waves, start, stop=math.inf, names=("flag_n", "alarm")):
+    """Return (instant, text) for each time flag_n is below vlogic/2 or the alarm above it.
+
+    A signal already past the threshold at start is reported at start, then
+    every further crossing in [start, stop) is reported.
+    """
+    time = signal(waves, "time")
+    logic_half = supply_level(waves, "v(vlogic_src)") / 2
+    stop = min(stop, float(time[-1]))
+    found = []
+    for name in names:
+        values = signal(waves, f"v({name})")
+        raised = name == "alarm"
+        word = "above" if raised else "below"
+        if (value_at(time, values, start) > logic_half) == raised:
+            found.append((start, f"{name} is {word} vlogic/2 at {start * 1e9:.3f} ns"))
+        for instant in crossings(time, values, logic_half, raised):
+            if start < instant < stop:
+                found.append((float(instant), f"{name} {'rises' if raised else 'falls'} {word} vlogic/2 "
+                                              f"at {instant * 1e9:.3f} ns"))
+    return sorted(found)
+
+
+def require_clean(waves, start):
+    """Fail a run in which flag_n or the alarm reads as raised from start to the end."""
+    found = false_flags(waves, start)
+    if found:
+        raise MeasureError(f"{found[0][1]} in a clean run ({len(found)} false flags from the first "
+                           "req rise on), so the run gives no figure")
 
 
 def read_vectors(path):

@@ -1,6 +1,7 @@
 """Tests of the timing, vectors and charge measurements on synthetic records."""
 
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -12,8 +13,8 @@ sys.path.insert(0, os.path.join(ROOT, "scripts"))
 import measure_charge  # noqa: E402
 import measure_timing  # noqa: E402
 import measure_vectors  # noqa: E402
-from waves import (MeasureError, crossings, expected_word, integrate, read_vectors,  # noqa: E402
-                   read_wrdata, word_errors)
+from waves import (MeasureError, crossings, expected_word, integrate, print_figures,  # noqa: E402
+                   read_vectors, read_wrdata, word_errors)
 
 CASES = os.path.join(ROOT, "tests", "cases", "measures")
 
@@ -47,6 +48,39 @@ def test_timing_fails_when_a_vector_is_missing():
     del waves["v(ack)"]
     with pytest.raises(MeasureError):
         measure_timing.measure(waves, [3, 4])
+
+
+def test_timing_ignores_a_flag_n_dip_above_vlogic_half():
+    print("timing test: flag_n at 0.85 V, over vlogic/2 and under vdd/2")
+    shallow = measure_timing.measure(read_wrdata(case("timing_flag_shallow.dat")),
+                                     read_vectors(case("timing.state")))
+    clean = measure_timing.measure(read_wrdata(case("timing_worst_first.dat")),
+                                   read_vectors(case("timing.state")))
+    assert shallow == pytest.approx(clean)
+
+
+@pytest.mark.parametrize("record, message", [
+    ("timing_flag.dat", "flag_n falls below vlogic/2 at 25.009 ns"),
+    ("timing_flag_low.dat", "flag_n is below vlogic/2 at 10.010 ns"),
+    ("timing_alarm.dat", "alarm rises above vlogic/2 at 26.009 ns"),
+])
+def test_timing_refuses_a_false_flag(monkeypatch, capsys, record, message):
+    print(f"timing test: {record}")
+    monkeypatch.setenv("SIGNOFF_DIR", CASES)
+    code = print_figures("measure_timing", measure_timing.measure, record, case("timing.state"))
+    captured = capsys.readouterr()
+    assert code != 0
+    assert "=" not in captured.out
+    assert message in captured.err and "no figure" in captured.err
+
+
+def test_timing_fails_without_flag_n_or_the_alarm():
+    print("timing test: records without flag_n, the alarm or vlogic")
+    for name in ("v(flag_n)", "v(alarm)", "v(vlogic_src)"):
+        waves = read_wrdata(case("timing_worst_first.dat"))
+        del waves[name]
+        with pytest.raises(MeasureError, match=re.escape(name)):
+            measure_timing.measure(waves, [3, 4])
 
 
 def test_timing_script_prints_nothing_on_a_missing_record(tmp_path):
@@ -87,6 +121,27 @@ def test_vectors_fails_without_the_alarm_record(tmp_path):
         measure_vectors.count_errors(waves, [7], lambda text: None)
 
 
+def test_vectors_counts_flag_n_in_its_own_handshake():
+    # flag_n is low while vdd ramps, before the first req, then dips to 0.85 V
+    # in handshake 0 and to 0.75 V in handshake 1, either side of vlogic/2
+    # (0.81 V) and both under vdd/2 (0.9 V).
+    print("vectors test: flag_n dips in a clean run")
+    lines = []
+    errors = measure_vectors.count_errors(read_wrdata(case("vectors_flag.dat")),
+                                          read_vectors(case("vectors_pair.state")), lines.append)
+    assert errors == 1
+    assert [line for line in lines if line.startswith("found:")] == [
+        "found: handshake 1 vector 2: flag_n falls below vlogic/2 at 35.009 ns"]
+
+
+def test_vectors_fails_without_flag_n():
+    print("vectors test: a record without flag_n")
+    waves = read_wrdata(case("vectors_flag.dat"))
+    del waves["v(flag_n)"]
+    with pytest.raises(MeasureError, match="flag_n"):
+        measure_vectors.count_errors(waves, [7, 2], lambda text: None)
+
+
 def test_vectors_flags_an_ack_before_req():
     print("vectors test: ack rises before req")
     lines = []
@@ -105,7 +160,34 @@ def test_charge_known_answer():
     assert figures["eval_spread_pct"] == pytest.approx(100 * 10 / 55, rel=1e-6)
     assert figures["precharge_spread_pct"] == pytest.approx(0, abs=1e-6)
     assert figures["energy_pj"] == pytest.approx(1.8 * 95e-3, rel=1e-6)
+    # 5 and 15 fC in precharge, 15 and 25 fC in evaluate, on vlogic at 1.62 V
+    assert figures["alarm_energy_pj"] == pytest.approx(1.62 * 30e-3, rel=1e-6)
     assert figures["peak_spread_pct"] == pytest.approx(100 * 20 / 110, rel=1e-6)
+
+
+@pytest.mark.parametrize("record, message", [
+    ("charge_flag.dat", "flag_n falls below vlogic/2 at 22.009 ns"),
+    ("charge_alarm.dat", "alarm rises above vlogic/2 at 56.009 ns"),
+])
+def test_charge_refuses_a_false_flag(monkeypatch, capsys, record, message):
+    # The flag falls in a warm-up handshake and the alarm rises after the last
+    # measured window, and both still void the run.
+    print(f"charge test: {record}")
+    monkeypatch.setenv("SIGNOFF_DIR", CASES)
+    code = print_figures("measure_charge", measure_charge.measure, record, case("charge.state"))
+    captured = capsys.readouterr()
+    assert code != 0
+    assert "=" not in captured.out
+    assert message in captured.err and "no figure" in captured.err
+
+
+def test_charge_fails_without_the_alarm_supply_or_flag_n():
+    print("charge test: records without valarm, vlogic_src or flag_n")
+    for name in ("v(valarm)", "v(vlogic_src)", "v(flag_n)"):
+        waves = read_wrdata(case("charge_known.dat"))
+        del waves[name]
+        with pytest.raises(MeasureError, match=re.escape(name)):
+            measure_charge.measure(waves, read_vectors(case("charge.state")))
 
 
 def test_charge_spread_picks_the_extremes_in_either_order():
