@@ -176,6 +176,15 @@ def check_run(waves, vector):
     for instant in crossings(time, alarm, logic_half, True):
         if instant >= release:
             errors.append(f"alarm rises at {ns(instant)}")
+
+    # keep flag_n high from reset release on
+    # The checker runs on vdd, but the alarm block reads flag_n against vlogic/2.
+    flag = signal(waves, "v(flag_n)")
+    if value_at(time, flag, release) < logic_half:
+        errors.append(f"flag_n is low when reset releases at {ns(release)}")
+    for instant in crossings(time, flag, logic_half, False):
+        if instant >= release:
+            errors.append(f"flag_n falls at {ns(instant)}")
     for name in OUTPUTS:
         if value_at(time, signal(waves, f"v({name})"), req_rise) > half:
             errors.append(f"{name} is off the spacer when "

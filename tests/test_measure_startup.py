@@ -28,12 +28,19 @@ def copy_case(name, target):
         shutil.copy(os.path.join(case(name), entry), target)
 
 
-def drop_column(path, name):
+def split_record(path):
+    """Return the leading comment lines, the header and the data rows of a record."""
     lines = path.read_text().splitlines()
-    column = lines[0].split().index(name)
+    first = next(number for number, line in enumerate(lines) if not line.startswith("*"))
+    return lines[:first], lines[first], lines[first + 1:]
+
+
+def drop_column(path, name):
+    comments, header, rows = split_record(path)
+    column = header.split().index(name)
     rows = [" ".join(field for number, field in enumerate(line.split()) if number != column)
-            for line in lines]
-    path.write_text("\n".join(rows) + "\n")
+            for line in [header] + rows]
+    path.write_text("\n".join(comments + rows) + "\n")
 
 
 def test_known_answer():
@@ -95,6 +102,25 @@ def test_alarm_after_reset():
     ]
 
 
+def test_flag_n_after_reset():
+    # vlogic is 1.62 V and vdd 1.98 V. Run 1 dips flag_n to 0.85 V, which is
+    # past vdd/2 but not vlogic/2, and run 2 to 0.77 V.
+    print("startup test: flag_n low at reset release, and dips either side of vlogic/2")
+    errors, _ = measure_case(case("flag"))
+    assert errors == [
+        "run 0 power-up, 1 ns ramp, vector 6: flag_n is low when reset releases at 6.050 ns",
+        "run 2 state (1,0), vector 6: flag_n falls at 9.097 ns",
+    ]
+
+
+def test_missing_flag_n_fails(tmp_path):
+    print("startup test: record without flag_n")
+    copy_case("known", tmp_path)
+    drop_column(tmp_path / "startup1.dat", "v(flag_n)")
+    with pytest.raises(MeasureError, match="flag_n"):
+        measure_case(str(tmp_path))
+
+
 def test_missing_alarm_fails(tmp_path):
     print("startup test: record without the alarm")
     copy_case("known", tmp_path)
@@ -106,10 +132,10 @@ def test_missing_alarm_fails(tmp_path):
 def test_ack_edge_in_run_without_request(tmp_path):
     print("startup test: ack pulse in a run without a request")
     copy_case("known", tmp_path)
-    lines = (tmp_path / "startup1.dat").read_text().splitlines()
-    column = lines[0].split().index("v(ack)")
-    rows = [lines[0]]
-    for line in lines[1:]:
+    comments, header, lines = split_record(tmp_path / "startup1.dat")
+    column = header.split().index("v(ack)")
+    rows = comments + [header]
+    for line in lines:
         fields = line.split()
         if 15.5e-9 <= float(fields[0]) <= 16.5e-9:
             fields[column] = "1.8"
@@ -196,9 +222,9 @@ def test_missing_eval_fails(tmp_path):
 def test_short_record_fails(tmp_path):
     print("startup test: record that stops after req falls")
     copy_case("known", tmp_path)
-    lines = (tmp_path / "startup0.dat").read_text().splitlines()
-    kept = [line for line in lines[1:] if float(line.split()[0]) < 15.0e-9]
-    (tmp_path / "startup0.dat").write_text("\n".join(lines[:1] + kept) + "\n")
+    comments, header, lines = split_record(tmp_path / "startup0.dat")
+    kept = [line for line in lines if float(line.split()[0]) < 15.0e-9]
+    (tmp_path / "startup0.dat").write_text("\n".join(comments + [header] + kept) + "\n")
     with pytest.raises(MeasureError, match="too soon for ack"):
         measure_case(str(tmp_path))
 
@@ -206,9 +232,9 @@ def test_short_record_fails(tmp_path):
 def test_short_quiet_record_fails(tmp_path):
     print("startup test: run without a request that stops at reset release")
     copy_case("known", tmp_path)
-    lines = (tmp_path / "startup1.dat").read_text().splitlines()
-    kept = [line for line in lines[1:] if float(line.split()[0]) < 15.5e-9]
-    (tmp_path / "startup1.dat").write_text("\n".join(lines[:1] + kept) + "\n")
+    comments, header, lines = split_record(tmp_path / "startup1.dat")
+    kept = [line for line in lines if float(line.split()[0]) < 15.5e-9]
+    (tmp_path / "startup1.dat").write_text("\n".join(comments + [header] + kept) + "\n")
     with pytest.raises(MeasureError, match="too soon to see the idle state"):
         measure_case(str(tmp_path))
 
