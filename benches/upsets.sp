@@ -14,7 +14,7 @@
 set wr_singlescale
 set wr_vecnames
 set numdgt = 12
-set nodes = ( v(vdd_src) v(vlogic_src) v(rst_n) v(req) v(ack) v(xdut.eval) v(s_t) v(s_f) v(d_t) v(d_f) v(p_t) v(p_f) v(alarm) v(flag_n) )
+set nodes = ( v(vdd_src) v(vlogic_src) v(rst_n) v(req) v(ack) v(xdut.eval) v(s_t) v(s_f) v(d_t) v(d_f) v(p_t) v(p_f) v(qs_t) v(qs_f) v(qd_t) v(qd_f) v(qp_t) v(qp_f) v(alarm) v(flag_n) )
 let count = length(pulse_phase)
 echo upsets: $&count pulses, one slot each after a clean slot
 

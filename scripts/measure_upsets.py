@@ -12,6 +12,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from waves import MeasureError, crossings, expected_word, read_wrdata, signal, supply_level, value_at  # noqa: E402
 
 RAILS = ("s_t", "s_f", "d_t", "d_f", "p_t", "p_f")
+LATCHED = tuple(f"q{rail}" for rail in RAILS)
+LOGIC_NODES = ("alarm",) + LATCHED
 SLOTS_RE = re.compile(
     r"^\* slots (\d+) first (\S+) length (\S+) req_rise (\S+) req_fall (\S+) clean_rise (\S+) "
     r"clean_fall (\S+) reset (\S+) reset_low (\S+) hang (\S+) clean_vector ([0-7])$")
@@ -22,6 +24,11 @@ APPLIED_COLUMNS = ["Index", "start", "pulse_width", "pulse_charge", "peak"]
 MIN_CHANGED = 40
 TIME_TOLERANCE = 5e-12
 CORNER_TOLERANCE = 0.2e-12
+
+# Output latches are read 0.5 ns after ack rise, as in the vectors bench, so
+# that a rail which moved just before ack rise has settled through the latch.
+# Ack stays high for 1.3 ns or more.
+CAPTURE_SETTLE = 0.5e-9
 
 # Sticky register clock to output, sky130_fd_sc_hd__dfrtp_1 CLK to Q rising,
 # from the kit's Liberty at ss, -40 C, 1.60 V, at 79 ps of clock slew and
@@ -129,9 +136,9 @@ class Record:
         self.logic_half = supply_level(waves, "v(vlogic_src)") / 2
         self.values = {}
         self.edges = {}
-        for name in ("rst_n", "req", "ack", "xdut.eval", "alarm") + RAILS:
+        for name in ("rst_n", "req", "ack", "xdut.eval", "alarm") + RAILS + LATCHED:
             values = signal(waves, f"v({name})")
-            level = self.logic_half if name == "alarm" else self.half
+            level = self.logic_half if name in LOGIC_NODES else self.half
             self.values[name] = values
             self.edges[name] = (crossings(self.time, values, level, True),
                                 crossings(self.time, values, level, False))
@@ -149,7 +156,7 @@ class Record:
         return float(found[0]) if found.size else None
 
     def high(self, name, instant):
-        level = self.logic_half if name == "alarm" else self.half
+        level = self.logic_half if name in LOGIC_NODES else self.half
         return value_at(self.time, self.values[name], instant) > level
 
     def peak(self, name, start, stop):
@@ -256,6 +263,18 @@ def judge_slot(record, slots, index, vector, previous_reset):
     if not hang and ack_rise < clean_rise:
         clean_ack = record.first_rise("ack", clean_rise, reset)
 
+    # read the word that the output latches hold after ack rise
+    # A hang leaves the latches open and gives the next stage no word, so it has
+    # no captured word and stays out of captured_changed. It is still a miss in
+    # coverage_pct.
+    captured = None
+    if not hang:
+        sample = ack_rise + CAPTURE_SETTLE
+        if record.falls("ack", ack_rise, sample).size:
+            raise MeasureError(f"{where}: ack falls within {CAPTURE_SETTLE * 1e12:.0f} ps of its rise, "
+                               "before the output latches' word can be read")
+        captured = {rail: record.high(f"q{rail}", sample) for rail in RAILS}
+
     # look for an output change before req falls
     # A rail still away from the clean word at ack rise or at req fall counts
     # too, because the output latches and the alarm capture it there.
@@ -264,9 +283,10 @@ def judge_slot(record, slots, index, vector, previous_reset):
     instants = [req_fall] if hang or ack_rise >= req_fall else [ack_rise, req_fall]
     wrong = any(record.high(rail, instant) != clean[rail] for instant in instants for rail in RAILS)
     changed = hang or wrong or bool(away)
+    captured_changed = captured is not None and captured != clean
     return dict(start=start, req_rise=req_rise, req_fall=req_fall, eval_rise=eval_rise, ack_rise=ack_rise,
                 clean_rise=clean_rise, clean_ack=clean_ack, reset=reset, previous_reset=previous_reset,
-                hang=hang, changed=changed, away=away,
+                hang=hang, changed=changed, away=away, captured_changed=captured_changed,
                 detectors=detectors(record, vector, req_rise, req_fall, ack_rise))
 
 
@@ -312,6 +332,9 @@ def measure(folder, stim):
         raise MeasureError(f"clean slot: {error}") from error
     if clean["changed"] or clean["clean_ack"] is None:
         raise MeasureError("the clean slot does not give its word in both handshakes, so no pulse can be judged")
+    if clean["captured_changed"]:
+        raise MeasureError("the output latches hold another word than the clean one in the clean slot, "
+                           "so no captured word can be judged")
     if record.peak("alarm", clean["start"], clean["reset"]) > record.logic_half:
         raise MeasureError("the alarm rose in the clean slot, so no pulse can be judged")
     print(f"upsets: clean slot, ack {(clean['ack_rise'] - clean['req_rise']) * 1e9:.3f} ns after req, "
@@ -346,16 +369,18 @@ def measure(folder, stim):
 
 def report(rows):
     print(f"{'pulse':>5} {'class':<17} {'vector':>6} {'node':<20} {'start_ns':>8} {'charge_fc':>9} "
-          f"{'ack_ns':>6} {'changed':<7} {'glitch_ps':>9} {'alarm_ns':>8} {'outcome':<7} detectors")
+          f"{'ack_ns':>6} {'changed':<7} {'glitch_ps':>9} {'alarm_ns':>8} {'outcome':<7} {'latched':<7} "
+          "detectors")
     for row in rows:
         ack = "-" if row["ack_rise"] is None else f"{(row['ack_rise'] - row['req_rise']) * 1e9:.2f}"
         glitch = "-" if row["width"] is None else f"{min(row['width'], 99e-9) * 1e12:.0f}"
         alarm = "-" if row["alarm_rise"] is None else f"{(row['alarm_rise'] - row['req_rise']) * 1e9:.3f}"
         outcome = row["outcome"] if row["changed"] else "-"
+        latched = "-" if row["hang"] else "wrong" if row["captured_changed"] else "clean"
         print(f"{row['index']:>5} {row['kind']:<17} {row['vector']:>6} {row['node']:<20} "
               f"{(row['used']['start'] - row['req_rise']) * 1e9:>8.3f} {row['charge'] * 1e15:>9.1f} "
               f"{ack:>6} {'yes' if row['changed'] else 'no':<7} {glitch:>9} {alarm:>8} {outcome:<7} "
-              f"{','.join(row['detectors']) or '-'}")
+              f"{latched:<7} {','.join(row['detectors']) or '-'}")
 
 
 def summarize(rows):
@@ -366,6 +391,25 @@ def summarize(rows):
         changed = [row for row in own if row["changed"]]
         caught = sum(row["outcome"] == "caught" for row in changed)
         print(f"{kind:<17} {len(own):>6} {len(changed):>7} {caught:>6}")
+
+
+def span(values, form):
+    """Return the range of values as text, one value when both ends read alike."""
+    if not values:
+        return "-"
+    low, high = form.format(min(values)), form.format(max(values))
+    return low if low == high else f"{low} to {high}"
+
+
+def summarize_misses(misses):
+    """Print the misses of each class with the range of their widest excursions."""
+    print(f"{'missed class':<17} {'misses':>6} {'no_glitch':>9} {'glitch_ps':>13} {'reach_v':>13}")
+    for kind in dict.fromkeys(row["kind"] for row in misses):
+        own = [row for row in misses if row["kind"] == kind]
+        glitches = [row["widest"] for row in own if row["widest"] is not None]
+        widths = span([glitch["width"] * 1e12 for glitch in glitches], "{:.0f}")
+        reaches = span([glitch["reach"] for glitch in glitches], "{:.2f}")
+        print(f"{kind:<17} {len(own):>6} {len(own) - len(glitches):>9} {widths:>13} {reaches:>13}")
 
 
 def main(argv=None):
@@ -393,12 +437,17 @@ def main(argv=None):
         print(f"miss: pulse {row['index']} on {row['node']} ({row['kind']}, vector {row['vector']}) at "
               f"{(row['used']['start'] - row['req_rise']) * 1e9:.3f} ns after req with {row['charge'] * 1e15:.1f} fC, "
               f"{reasons[row['outcome']]}, seen by {', '.join(row['detectors']) or 'no detector'}{glitch}")
+    if misses:
+        summarize_misses(misses)
 
     # print the figures
     caught = [row for row in changed if row["outcome"] == "caught"]
+    captured = [row for row in rows if row["captured_changed"]]
+    captured_caught = [row for row in captured if row["outcome"] == "caught"]
     stuck = sum(row["stuck"] for row in rows)
     widths = [row["width"] for row in caught if row["width"] is not None]
     print(f"changed = {len(changed)}")
+    print(f"captured_changed = {len(captured)}")
     print(f"hangs = {sum(row['hang'] for row in rows)}")
     print(f"misses = {len(misses)}")
     print(f"stuck_alarms = {stuck}")
@@ -406,12 +455,17 @@ def main(argv=None):
         print(f"narrowest_caught_ps = {min(widths) * 1e12:.4g}")
     if stuck:
         print(f"measure_upsets: the alarm was high after a reset or before a pulse in {stuck} slots, "
-              "so coverage_pct is void", file=sys.stderr)
+              "so coverage_pct and captured_coverage_pct are void", file=sys.stderr)
     elif len(changed) < MIN_CHANGED:
         print(f"measure_upsets: only {len(changed)} of {len(rows)} pulses changed an output, fewer than "
-              f"{MIN_CHANGED}, so coverage_pct is not printed", file=sys.stderr)
+              f"{MIN_CHANGED}, so coverage_pct and captured_coverage_pct are not printed", file=sys.stderr)
     else:
         print(f"coverage_pct = {100 * len(caught) / len(changed):.4g}")
+        if captured:
+            print(f"captured_coverage_pct = {100 * len(captured_caught) / len(captured):.4g}")
+        else:
+            print("measure_upsets: no pulse changed the word that the output latches hold, so "
+                  "captured_coverage_pct is not printed", file=sys.stderr)
     return 0
 
 

@@ -33,13 +33,23 @@ def run(folder, capsys):
     return code, figures, captured
 
 
-def outcomes(captured, count):
+def outcomes(captured, count, column=10):
     rows = {}
     for line in captured.out.splitlines():
         fields = line.split()
-        if len(fields) == 12 and fields[0].isdigit():
-            rows[int(fields[0])] = fields[10]
+        if len(fields) == 13 and fields[0].isdigit():
+            rows[int(fields[0])] = fields[column]
     return [rows[index] for index in range(count)]
+
+
+def latched(captured, count):
+    return outcomes(captured, count, column=11)
+
+
+def data_rows(lines):
+    """Return (number, fields) of each time-point line of a record."""
+    return [(number, line.split()) for number, line in enumerate(lines)
+            if line.split() and line.split()[0][0].isdigit()]
 
 
 def copy_case(name, target):
@@ -53,8 +63,10 @@ def test_known_answer(capsys):
     print("upsets test: known record")
     code, figures, captured = run(case("known"), capsys)
     assert code == 0
-    assert figures == {"changed": 5, "hangs": 1, "misses": 3, "stuck_alarms": 0, "narrowest_caught_ps": 120}
+    assert figures == {"changed": 5, "captured_changed": 2, "hangs": 1, "misses": 3, "stuck_alarms": 0,
+                       "narrowest_caught_ps": 120}
     assert outcomes(captured, 6) == ["-", "caught", "caught", "late", "missed", "hang"]
+    assert latched(captured, 6) == ["clean", "clean", "wrong", "wrong", "clean", "-"]
     assert "fewer than 40" in captured.err
     misses = [line for line in captured.out.splitlines() if line.startswith("miss:")]
     assert [line.split()[2] for line in misses] == ["3", "4", "5"]
@@ -79,6 +91,37 @@ def test_coverage_share(capsys):
     assert figures["coverage_pct"] == pytest.approx(100 * 30 / 42, abs=0.01)
 
 
+def test_captured_coverage(capsys):
+    # 20 drops and 5 late glitches caught, 7 late glitches missed, all latched
+    # wrong; 8 early glitches caught and 4 missed, latched clean; one hang,
+    # which counts in coverage_pct only.
+    print("upsets test: 25 of 32 captured words caught")
+    code, figures, captured = run(case("capture"), capsys)
+    assert code == 0
+    assert figures["changed"] == 45 and figures["captured_changed"] == 32
+    assert figures["coverage_pct"] == pytest.approx(100 * 33 / 45, abs=0.01)
+    assert figures["captured_coverage_pct"] == pytest.approx(100 * 25 / 32, abs=0.01)
+    assert latched(captured, 45) == ["wrong"] * 32 + ["clean"] * 12 + ["-"]
+
+
+@pytest.mark.parametrize("name", ["classes_first", "classes_last"])
+def test_miss_summary_in_both_orders(capsys, name):
+    # The caught 100 ps glitch to 1.7 V is a low_output pulse too, and must not
+    # widen that class's range.
+    print(f"upsets test: miss summary of {name}")
+    code, figures, captured = run(case(name), capsys)
+    assert code == 0 and figures["misses"] == 4
+    lines = captured.out.splitlines()
+    assert sum(line.startswith("miss:") for line in lines) == 4
+    header = lines.index(next(line for line in lines if line.startswith("missed class")))
+    assert max(number for number, line in enumerate(lines) if line.startswith("miss:")) < header
+    assert [line.split() for line in lines[header + 1:header + 4]] == [
+        ["low_output", "2", "0", "130", "to", "210", "1.20", "to", "1.50"],
+        ["discharged_column", "1", "0", "6800", "0.00"],
+        ["replica_output", "1", "1", "-", "-"],
+    ]
+
+
 def test_stuck_alarm_voids_coverage(tmp_path, capsys):
     print("upsets test: alarm high before a pulse")
     code, figures, captured = run(case("stuck"), capsys)
@@ -96,8 +139,7 @@ def test_stuck_alarm_in_a_large_run_voids_coverage(tmp_path, capsys):
     lines = record.read_text().splitlines()
     slots, _ = measure_upsets.read_pulse_list(tmp_path / "upsets.spice")
     start = slots["first"] + slots["length"]
-    for number, line in enumerate(lines[1:], start=1):
-        fields = line.split()
+    for number, fields in data_rows(lines):
         if start - 1e-9 <= float(fields[0]) <= start + 1e-9:
             fields[-1] = "1.8"
             lines[number] = " " + " ".join(fields)
@@ -105,7 +147,7 @@ def test_stuck_alarm_in_a_large_run_voids_coverage(tmp_path, capsys):
     code, figures, _ = run(tmp_path, capsys)
     assert code == 0
     assert figures["stuck_alarms"] == 1
-    assert "coverage_pct" not in figures
+    assert "coverage_pct" not in figures and "captured_coverage_pct" not in figures
 
 
 def test_deadline_is_the_liberty_clock_to_output():
@@ -134,6 +176,29 @@ def cut_record(folder):
     record = folder / "upsets.dat"
     lines = record.read_text().splitlines()
     record.write_text("\n".join(lines[:len(lines) * 3 // 4]) + "\n")
+
+
+def drop_column(folder, name):
+    record = folder / "upsets.dat"
+    lines = record.read_text().splitlines()
+    header = next(number for number, line in enumerate(lines) if line.split()[:1] == ["time"])
+    column = lines[header].split().index(name)
+    for number in range(header, len(lines)):
+        fields = lines[number].split()
+        lines[number] = " " + " ".join(fields[:column] + fields[column + 1:])
+    record.write_text("\n".join(lines) + "\n")
+
+
+def set_column(folder, name, start, stop, value):
+    record = folder / "upsets.dat"
+    lines = record.read_text().splitlines()
+    header = next(number for number, line in enumerate(lines) if line.split()[:1] == ["time"])
+    column = lines[header].split().index(name)
+    for number, fields in data_rows(lines):
+        if start <= float(fields[0]) <= stop:
+            fields[column] = value
+            lines[number] = " " + " ".join(fields)
+    record.write_text("\n".join(lines) + "\n")
 
 
 def flip_peak(folder):
@@ -174,9 +239,11 @@ def move_pulse(folder, shift):
         (folder / "upsets_listing.txt").read_text().replace("line3 xdut.eval", "line9 xdut.eval")),
     lambda folder: move_pulse(folder, -1.0e-9),
     lambda folder: move_pulse(folder, 1.0e-12),
+    lambda folder: drop_column(folder, "v(qp_f)"),
+    lambda folder: set_column(folder, "v(qd_t)", 30e-9, 31e-9, "1.8x"),
 ], ids=["no_record", "no_applied", "no_listing", "garbled_record", "short_record", "short_applied",
         "wrong_sign", "garbled_pulse", "wrong_slot_count", "unconnected_node", "outside_evaluate",
-        "no_corner_point"])
+        "no_corner_point", "no_latch", "garbled_latch"])
 def test_bad_input_fails(tmp_path, capsys, damage):
     print("upsets test: damaged input")
     copy_case("known", tmp_path)
@@ -192,8 +259,7 @@ def test_clean_slot_with_an_alarm_fails(tmp_path, capsys):
     copy_case("known", tmp_path)
     record = tmp_path / "upsets.dat"
     lines = record.read_text().splitlines()
-    for number, line in enumerate(lines[1:], start=1):
-        fields = line.split()
+    for number, fields in data_rows(lines):
         if 5e-9 <= float(fields[0]) <= 6e-9:
             fields[-1] = "1.8"
             lines[number] = " " + " ".join(fields)
@@ -201,6 +267,23 @@ def test_clean_slot_with_an_alarm_fails(tmp_path, capsys):
     code, figures, captured = run(tmp_path, capsys)
     assert code != 0 and figures == {}
     assert "clean slot" in captured.err
+
+
+def test_clean_slot_with_a_wrong_latched_word_fails(tmp_path, capsys):
+    # The clean slot's ack rises at 6.45 ns and its word is read at 6.95 ns.
+    print("upsets test: wrong latched word in the clean slot")
+    copy_case("known", tmp_path)
+    set_column(tmp_path, "v(qs_t)", 6.5e-9, 8e-9, "1.8")
+    code, figures, captured = run(tmp_path, capsys)
+    assert code != 0 and figures == {}
+    assert "clean slot" in captured.err
+
+
+def test_ack_falling_before_the_latched_word_fails(capsys):
+    print("upsets test: ack low again 300 ps after its rise")
+    code, figures, captured = run(case("short_ack"), capsys)
+    assert code != 0 and figures == {}
+    assert "before the output latches' word can be read" in captured.err
 
 
 def test_committed_stimulus_is_current():
