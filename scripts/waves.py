@@ -111,17 +111,16 @@ def false_flags(waves, start, stop=math.inf, names=("flag_n", "alarm")):
     """
     time = signal(waves, "time")
     logic_half = supply_level(waves, "v(vlogic_src)") / 2
-    stop = min(stop, float(time[-1]))
     found = []
     for name in names:
         values = signal(waves, f"v({name})")
         raised = name == "alarm"
-        word = "above" if raised else "below"
+        side = "above" if raised else "below"
         if (value_at(time, values, start) > logic_half) == raised:
-            found.append((start, f"{name} is {word} vlogic/2 at {start * 1e9:.3f} ns"))
+            found.append((start, f"{name} is {side} vlogic/2 at {start * 1e9:.3f} ns"))
         for instant in crossings(time, values, logic_half, raised):
             if start < instant < stop:
-                found.append((float(instant), f"{name} {'rises' if raised else 'falls'} {word} vlogic/2 "
+                found.append((float(instant), f"{name} {'rises' if raised else 'falls'} {side} vlogic/2 "
                                               f"at {instant * 1e9:.3f} ns"))
     return sorted(found)
 
