@@ -39,13 +39,13 @@ typical: build
 $(CORNERS): build
 	signoff sim $(CONFIG) $(QUICK) --corner $@ --samples 0 --out $(SWEEPS)/$@
 
-# run vectors and charge at the five crossings, startup at the two it missed
+# run vectors, charge and upsets at the five crossings, startup at the two it missed
 crossings: build
-	signoff sim $(CONFIG) vectors charge startup --corner ff_hot --at vdd=1.62 --at vlogic=1.62 --samples 0 --out $(SWEEPS)/ff_1v62_125c
-	signoff sim $(CONFIG) vectors charge --corner ff_hot --at temp=-40 --samples 0 --out $(SWEEPS)/ff_1v98_m40c
-	signoff sim $(CONFIG) vectors charge startup --corner ss_cold --at temp=125 --samples 0 --out $(SWEEPS)/ss_1v62_125c
-	signoff sim $(CONFIG) vectors charge --corner ss_cold --at vdd=1.98 --samples 0 --out $(SWEEPS)/vlogic_1v62_vdd_1v98
-	signoff sim $(CONFIG) vectors charge --corner ss_cold --at vlogic=1.98 --samples 0 --out $(SWEEPS)/vlogic_1v98_vdd_1v62
+	signoff sim $(CONFIG) upsets vectors charge startup --corner ff_hot --at vdd=1.62 --at vlogic=1.62 --samples 0 --out $(SWEEPS)/ff_1v62_125c
+	signoff sim $(CONFIG) upsets vectors charge --corner ff_hot --at temp=-40 --samples 0 --out $(SWEEPS)/ff_1v98_m40c
+	signoff sim $(CONFIG) upsets vectors charge startup --corner ss_cold --at temp=125 --samples 0 --out $(SWEEPS)/ss_1v62_125c
+	signoff sim $(CONFIG) upsets vectors charge --corner ss_cold --at vdd=1.98 --samples 0 --out $(SWEEPS)/vlogic_1v62_vdd_1v98
+	signoff sim $(CONFIG) upsets vectors charge --corner ss_cold --at vlogic=1.98 --samples 0 --out $(SWEEPS)/vlogic_1v98_vdd_1v62
 	$(PYTHON) scripts/record_sweeps.py crossings $(SWEEPS)
 
 # run the whole charge deck over 30 fixed seeds at tt

@@ -16,12 +16,15 @@ CROSSINGS = (
     ("vlogic_1v62_vdd_1v98", "vlogic 1.62 V with vdd 1.98 V"),
     ("vlogic_1v98_vdd_1v62", "vlogic 1.98 V with vdd 1.62 V"),
 )
+# each figure with its column title and its worse end
 CROSSING_FIGURES = (
-    ("vectors", "errors"),
-    ("charge", "eval_spread_pct"),
-    ("charge", "precharge_spread_pct"),
-    ("charge", "energy_pj"),
-    ("startup", "errors"),
+    ("vectors", "errors", "vectors errors", max),
+    ("charge", "eval_spread_pct", "eval_spread_pct", max),
+    ("charge", "precharge_spread_pct", "precharge_spread_pct", max),
+    ("charge", "energy_pj", "energy_pj", max),
+    ("startup", "errors", "startup errors", max),
+    ("upsets", "coverage_pct", "coverage_pct", min),
+    ("upsets", "captured_coverage_pct", "captured_coverage_pct", min),
 )
 
 
@@ -65,14 +68,14 @@ def crossing_rows(root):
         if not sweep.is_dir():
             raise SweepError(f"{sweep} is missing: run make crossings")
         row = [label]
-        for bench, figure in CROSSING_FIGURES:
+        for bench, figure, _, worst in CROSSING_FIGURES:
             if not (sweep / "spec" / bench).exists():
                 row.append("not run")
                 continue
             values = [read_figures(run / "post.log") for run in run_folders(sweep, bench)]
             if any(figure not in value for value in values):
                 raise SweepError(f"{sweep}/{bench}: no {figure}")
-            row.append(f"{max(value[figure] for value in values):.4g}")
+            row.append(f"{worst(value[figure] for value in values):.4g}")
         rows.append(row)
     return rows
 
@@ -113,8 +116,7 @@ def main(argv=None):
 
     try:
         if args.sweep == "crossings":
-            header = ["Crossing", "vectors errors", "eval_spread_pct", "precharge_spread_pct",
-                      "energy_pj", "startup errors"]
+            header = ["Crossing"] + [title for _, _, title, _ in CROSSING_FIGURES]
             text = list_table(header, crossing_rows(args.root))
         else:
             rows = mismatch_rows(args.root)

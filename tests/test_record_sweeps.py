@@ -66,7 +66,22 @@ def test_crossings_take_the_worst_run_and_mark_benches_not_run(tmp_path):
     assert record_sweeps.main(["crossings", str(tmp_path)]) == 0
     text = (tmp_path / "crossings.rst").read_text()
     assert text.count("     - 2\n") == 5
-    assert text.count("not run") == 5
+    assert text.count("not run") == 15
+
+
+def test_crossings_take_the_lowest_coverage(tmp_path):
+    for name, _ in record_sweeps.CROSSINGS:
+        spec = tmp_path / name / "spec"
+        write_run(spec / "vectors" / "corner", {"errors": 0})
+        write_run(spec / "charge" / "corner", {"eval_spread_pct": 0.3,
+                                               "precharge_spread_pct": 0.4, "energy_pj": 2.5})
+        write_run(spec / "upsets" / "corner_a", {"coverage_pct": 97.5, "captured_coverage_pct": 90})
+        write_run(spec / "upsets" / "corner_b", {"coverage_pct": 96.25, "captured_coverage_pct": 100})
+    assert record_sweeps.main(["crossings", str(tmp_path)]) == 0
+    text = (tmp_path / "crossings.rst").read_text()
+    assert text.count("     - 96.25\n") == 5
+    assert text.count("     - 90\n") == 5
+    assert "97.5" not in text
 
 
 def test_crossings_missing_sweep_fails(tmp_path):
