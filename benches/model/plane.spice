@@ -133,7 +133,13 @@ Aopen ack_low rails_open open_delay
 .model open_delay d_buffer rise_delay=10p fall_delay=100p
 Areq_time ack_low req_timed req_delay
 .model req_delay d_buffer rise_delay=210p fall_delay=300p
-Areq [req_timed go_digital running] drive_req gate_and
+
+* hold the first req rise 210 ps behind the start
+* The start opens the rails and would raise req with them, because ack has
+* been low since reset. Later codes get their setup from the ack fall.
+Ago_req go_digital go_req start_delay
+.model start_delay d_buffer rise_delay=210p fall_delay=1p
+Areq [req_timed go_req running] drive_req gate_and
 Aclose drive_req req_tail close_delay
 .model close_delay d_buffer rise_delay=1p fall_delay=100p
 Aenable_any [rails_open req_tail] enable_raw gate_or
