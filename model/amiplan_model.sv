@@ -15,7 +15,7 @@ module amiplan_model (
 
   localparam int POSITIONS = 8;
   localparam int PAIRS = 3;
-  localparam int PARAMETERS = 25 + 7 * POSITIONS;
+  localparam int PARAMETERS = 29 + 7 * POSITIONS;
 
   // evaluate stages, ns
   real req_eval_ns;
@@ -45,6 +45,8 @@ module amiplan_model (
   real column_eval_fc [POSITIONS];
   real rail_fc [POSITIONS];
   real column_held_eval_fc;
+  real checker_eval_fc;
+  real checker_all_low_eval_fc;
 
   // precharge charges, fC
   real handshake_precharge_fc;
@@ -56,6 +58,8 @@ module amiplan_model (
   real plane_all_low_precharge_fc;
   real column_precharge_fc [POSITIONS];
   real column_held_precharge_fc;
+  real checker_precharge_fc;
+  real checker_all_low_precharge_fc;
 
   // set the typical values, from the model bench at tt
   task automatic use_typical();
@@ -137,6 +141,10 @@ module amiplan_model (
     else if (name == "plane_precharge_fc") plane_precharge_fc = value;
     else if (name == "plane_all_low_precharge_fc") plane_all_low_precharge_fc = value;
     else if (name == "column_held_precharge_fc") column_held_precharge_fc = value;
+    else if (name == "checker_eval_fc") checker_eval_fc = value;
+    else if (name == "checker_precharge_fc") checker_precharge_fc = value;
+    else if (name == "checker_all_low_eval_fc") checker_all_low_eval_fc = value;
+    else if (name == "checker_all_low_precharge_fc") checker_all_low_precharge_fc = value;
     else return 0;
     return 1;
   endfunction
@@ -184,23 +192,30 @@ module amiplan_model (
 
   // sum the blocks of each phase
   // Every valid word fires one column of each pair through the kept term's
-  // position and holds the other three. A pair at 11 fires none.
+  // position and holds the other three, and the checker sees one rail of
+  // each pair rise. A pair at 11 fires none, so the checker sees no rail move.
   function automatic real evaluate_charge(int kept);
     real total;
     total = handshake_eval_fc + eval_net_eval_fc + eval_b_net_eval_fc + release_net_eval_fc
           + ack_net_eval_fc + hit_term_fc;
-    if (kept < 0) return total + plane_all_low_eval_fc + 2 * PAIRS * column_held_eval_fc;
+    if (kept < 0)
+      return total + plane_all_low_eval_fc + 2 * PAIRS * column_held_eval_fc
+           + checker_all_low_eval_fc;
     return total + plane_eval_fc + term_fc
-         + PAIRS * (column_eval_fc[kept] + rail_fc[kept] + column_held_eval_fc);
+         + PAIRS * (column_eval_fc[kept] + rail_fc[kept] + column_held_eval_fc)
+         + checker_eval_fc;
   endfunction
 
   function automatic real precharge_charge(int kept);
     real total;
     total = handshake_precharge_fc + eval_net_precharge_fc + eval_b_net_precharge_fc
           + release_net_precharge_fc + ack_net_precharge_fc;
-    if (kept < 0) return total + plane_all_low_precharge_fc + 2 * PAIRS * column_held_precharge_fc;
+    if (kept < 0)
+      return total + plane_all_low_precharge_fc + 2 * PAIRS * column_held_precharge_fc
+           + checker_all_low_precharge_fc;
     return total + plane_precharge_fc
-         + PAIRS * (column_precharge_fc[kept] + column_held_precharge_fc);
+         + PAIRS * (column_precharge_fc[kept] + column_held_precharge_fc)
+         + checker_precharge_fc;
   endfunction
 
   // drive the word of a minterm onto the output rails

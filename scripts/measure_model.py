@@ -7,18 +7,25 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from waves import (MeasureError, crossings, expected_word, first_crossing,  # noqa: E402
-                   integrate, signal, supply_level, value_at)
+from waves import (MeasureError, crossings, expected_word, false_flags,  # noqa: E402
+                   first_crossing, integrate, require_clean, signal, supply_level, value_at)
 
 LEAD_S = 0.1e-9
 SHUNT_OHM = 10.0
 RAILS = ("a_t", "a_f", "b_t", "b_f", "c_t", "c_f")
 OUTPUTS = ("s_t", "s_f", "d_t", "d_f", "p_t", "p_f")
 POSITIONS = 8
-HELD = POSITIONS
 NS = 1e-9
 FC = 1e-15
 COLUMN_START_NS = 3.0
+
+# the column deck's held columns and checkers
+# Checkers 0 to 2 watch a fired and a held rail in each pair. Checker 3 watches
+# columns 18 to 23, which all hold.
+HELD_COLUMNS = range(9, 18)
+CLEAN_CHECKERS = range(3)
+ALL_LOW_CHECKER = 3
+CHECKERS = 4
 
 
 def kept_minterm(code):
@@ -195,75 +202,132 @@ def plane_parameters(plane):
 def column_schedule(plane):
     """Return the replay times of the column deck in ns after a nominal req rise.
 
-    The deck raises eval and the terms, then lowers them, as the plane deck
-    did on its kept handshakes, and ends after one precharge window.
+    The deck raises req, eval, the terms and ack, then lowers them, as the
+    plane deck did on its kept handshakes, and ends after one precharge window.
     """
     kept = [record for record in plane["handshakes"] if record["kept"] is not None]
-    eval_rise = mean(((r["eval_rise"] - r["req_rise"]) / NS for r in kept), "eval rise")
-    term_rise = mean(((r["term_rise"] - r["req_rise"]) / NS for r in kept), "term rise")
-    eval_fall = mean(((r["eval_fall"] - r["req_rise"]) / NS for r in kept), "eval fall")
-    term_fall = mean(((r["term_fall"] - r["req_rise"]) / NS for r in kept), "term fall")
-    req_fall = mean(((r["req_fall"] - r["req_rise"]) / NS for r in kept), "req fall")
-    return dict(eval_rise=eval_rise, term_rise=term_rise, eval_fall=eval_fall,
-                term_fall=term_fall, req_fall=req_fall,
-                eval_length=plane["eval_length"] / NS,
-                precharge_length=plane["precharge_length"] / NS)
+
+    def after_req(name):
+        return mean(((r[name] - r["req_rise"]) / NS for r in kept), name)
+
+    schedule = {name: after_req(name) for name in ("eval_rise", "term_rise", "ack_rise",
+                                                   "req_fall", "eval_fall", "term_fall",
+                                                   "ack_fall")}
+    schedule["precharge_length"] = plane["precharge_length"] / NS
+    return schedule
+
+
+def check_schedule(schedule):
+    """Fail unless the schedule's edges come in the order of a handshake."""
+    orders = (("eval_rise", "term_rise"), ("eval_rise", "ack_rise"), ("term_rise", "req_fall"),
+              ("ack_rise", "req_fall"), ("req_fall", "eval_fall"), ("req_fall", "term_fall"),
+              ("req_fall", "ack_fall"))
+    if not schedule["eval_rise"] > 0:
+        raise MeasureError("the column schedule is out of order: eval rises before req")
+    for first, second in orders:
+        if not schedule[first] < schedule[second]:
+            raise MeasureError(f"the column schedule is out of order: {first} at "
+                               f"{schedule[first]:.3f} ns, {second} at {schedule[second]:.3f} ns")
 
 
 def write_column_source(schedule, out, start_ns=COLUMN_START_NS, tail_ns=1.0):
     """Write the d_source table of the column deck from a schedule.
 
     Times count from a nominal req rise at start_ns, once the supplies are up.
+    Returns the finish time in ns.
     """
-    out.write("* amiplan model column deck stimulus, written by scripts/model_bench.py\n")
-    out.write("* time         finish eval term0..term7\n")
-    rows = [(0.0, 0, 0, 0), (start_ns + schedule["eval_rise"], 0, 1, 0),
-            (start_ns + schedule["term_rise"], 0, 1, 1),
-            (start_ns + schedule["eval_fall"], 0, 0, 1),
-            (start_ns + schedule["term_fall"], 0, 0, 0)]
+    check_schedule(schedule)
+    names = ("eval", "ack", "req", "terms")
+    edges = [(start_ns, "req", 1), (start_ns + schedule["req_fall"], "req", 0)]
+    for name, key in (("eval", "eval"), ("terms", "term"), ("ack", "ack")):
+        edges += [(start_ns + schedule[f"{key}_rise"], name, 1),
+                  (start_ns + schedule[f"{key}_fall"], name, 0)]
     finish = start_ns + schedule["req_fall"] + schedule["precharge_length"] + tail_ns
-    rows.append((finish, 1, 0, 0))
-    times = [row[0] for row in rows]
-    if any(later <= earlier for earlier, later in zip(times, times[1:])):
-        raise MeasureError("the column schedule is out of order: "
-                           + " ".join(f"{t:.3f}" for t in times))
-    for time_ns, finished, evaluate, terms in rows:
-        bits = [finished, evaluate] + [terms] * POSITIONS
+
+    out.write("* amiplan model column deck stimulus, written by scripts/model_bench.py\n")
+    out.write("* time         finish eval ack req term0..term7\n")
+    levels = dict.fromkeys(names, 0)
+    rows = [(0.0, 0, dict(levels))]
+    for time_ns, name, level in sorted(edges):
+        levels[name] = level
+        if abs(time_ns - rows[-1][0]) < 1e-4:
+            rows[-1] = (rows[-1][0], 0, dict(levels))
+        else:
+            rows.append((time_ns, 0, dict(levels)))
+    rows.append((finish, 1, dict(levels)))
+    for time_ns, finished, row in rows:
+        bits = [finished, row["eval"], row["ack"], row["req"]] + [row["terms"]] * POSITIONS
         out.write(f"{time_ns:.4f}e-9".ljust(14) + " ".join(f"{bit}s" for bit in bits) + "\n")
     return finish
 
 
-def column_parameters(waves, schedule, start_ns=COLUMN_START_NS):
-    """Return the column deck's stage delays in ns and block charges in fC.
+def column_windows(waves, schedule, start_ns=COLUMN_START_NS):
+    """Return the req edges and the two charge windows of the column deck.
 
-    Column k fires through position k. Column 8 holds, with every gate on vss.
-    The windows sit where the plane deck's req edges would be. A column
-    returns once eval and its term are both low, so a weak pulldown can let
-    it rise before the term falls, and its return time is then negative. Edges before
-    the nominal req rise are skipped, because the latches that play eval and
-    the terms glitch while their supply ramps.
+    Edges before the nominal req rise are skipped, because the latches that
+    play the deck glitch while their supply ramps. The evaluate window ends
+    where the precharge window starts, at the deck's own req fall, because
+    the req latch delays its two edges differently, so the deck's req pulse
+    is not quite the plane deck's.
     """
     time = signal(waves, "time")
     half = supply_level(waves) / 2
+    req = signal(waves, "v(req)")
+    rises = crossings(time, req, half, True)
+    rises = [float(t) for t in rises[rises >= start_ns * NS]]
+    if len(rises) != 1:
+        raise MeasureError(f"req rose {len(rises)} times after {start_ns} ns, not once")
+    req_rise = rises[0]
+    req_fall = edge(time, req, half, False, req_rise, time[-1], "req")
+    return dict(req_rise=req_rise, req_fall=req_fall,
+                eval=(req_rise - LEAD_S, req_fall - req_rise),
+                precharge=(req_fall - LEAD_S, schedule["precharge_length"] * NS))
+
+
+def window_charge(waves, name, window):
+    time = signal(waves, "time")
+    begin, length = window
+    return integrate(time, signal(waves, name), begin, begin + length)
+
+
+def checker_charges(waves, schedule):
+    """Return each checker's supply charge in fC, one dict of both phases a checker.
+
+    Fails if any checker pulled its flag_n below vlogic/2 from the first req
+    rise on, because a flag discharges nodes that a clean handshake keeps.
+    """
+    windows = column_windows(waves, schedule)
+    names = tuple(f"flag_n{k}" for k in range(CHECKERS))
+    found = false_flags(waves, windows["req_rise"], names=names)
+    if found:
+        raise MeasureError(f"{found[0][1]}, so the checkers' charge is not a clean one")
+    return [{phase: window_charge(waves, f"i(vchk{k}_supply)", windows[phase]) / FC
+             for phase in ("eval", "precharge")} for k in range(CHECKERS)]
+
+
+def column_parameters(waves, schedule):
+    """Return the column deck's stage delays in ns and block charges in fC.
+
+    Column k fires through position k and its edges give position k's stages.
+    The held columns beside fired rails give a held column's charge, and the
+    checkers give the checker's charge for a valid word and for a pair at 11.
+    A column returns once eval and its term are both low, so a weak pulldown
+    can let it rise before the term falls, and its return time is then
+    negative.
+    """
+    time = signal(waves, "time")
+    half = supply_level(waves) / 2
+    windows = column_windows(waves, schedule)
+    req_rise = windows["req_rise"]
     evl = signal(waves, "v(eval)")
-    eval_rise = edge(time, evl, half, True, start_ns * NS, time[-1], "eval")
+    eval_rise = edge(time, evl, half, True, req_rise, windows["req_fall"], "eval")
     eval_fall = edge(time, evl, half, False, eval_rise, time[-1], "eval")
-    req_rise = eval_rise - schedule["eval_rise"] * NS
-    req_fall = eval_fall - (schedule["eval_fall"] - schedule["req_fall"]) * NS
-    windows = (("eval", req_rise - LEAD_S, schedule["eval_length"] * NS),
-               ("precharge", req_fall - LEAD_S, schedule["precharge_length"] * NS))
 
     params = {}
-    for k in range(POSITIONS + 1):
-        supply = signal(waves, f"i(vcol{k}_supply)")
-        rail = signal(waves, f"i(vout{k})")
-        charge = {phase: (integrate(time, supply, begin, begin + length),
-                          positive(integrate(time, rail, begin, begin + length)))
-                  for phase, begin, length in windows}
-        if k == HELD:
-            params["column_held_eval_fc"] = charge["eval"][0] / FC
-            params["column_held_precharge_fc"] = charge["precharge"][0] / FC
-            continue
+    for k in range(POSITIONS):
+        supply = {phase: window_charge(waves, f"i(vcol{k}_supply)", windows[phase])
+                  for phase in ("eval", "precharge")}
+        rail = positive(window_charge(waves, f"i(vout{k})", windows["eval"]))
         term = signal(waves, f"v(term{k})")
         column = signal(waves, f"v(xcol{k}.col)")
         out = signal(waves, f"v(out{k})")
@@ -278,9 +342,20 @@ def column_parameters(waves, schedule, start_ns=COLUMN_START_NS):
         params[f"output_ns_{k}"] = (out_rise - column_fall) / NS
         params[f"column_return_ns_{k}"] = (column_rise - term_fall) / NS
         params[f"output_return_ns_{k}"] = (out_fall - column_rise) / NS
-        params[f"column_eval_fc_{k}"] = (charge["eval"][0] - charge["eval"][1]) / FC
-        params[f"rail_fc_{k}"] = charge["eval"][1] / FC
-        params[f"column_precharge_fc_{k}"] = charge["precharge"][0] / FC
+        params[f"column_eval_fc_{k}"] = (supply["eval"] - rail) / FC
+        params[f"rail_fc_{k}"] = rail / FC
+        params[f"column_precharge_fc_{k}"] = supply["precharge"] / FC
+
+    # average the held columns and the clean checkers
+    for phase in ("eval", "precharge"):
+        params[f"column_held_{phase}_fc"] = mean(
+            (window_charge(waves, f"i(vcol{n}_supply)", windows[phase]) / FC
+             for n in HELD_COLUMNS), "a held column")
+    checkers = checker_charges(waves, schedule)
+    for phase in ("eval", "precharge"):
+        params[f"checker_{phase}_fc"] = mean((checkers[k][phase] for k in CLEAN_CHECKERS),
+                                             "a clean checker")
+        params[f"checker_all_low_{phase}_fc"] = checkers[ALL_LOW_CHECKER][phase]
     return params
 
 
@@ -288,7 +363,8 @@ def array_handshakes(waves, vectors):
     """Return the delay and phase charges of each vector of the array run.
 
     The delay runs from req rise to the last of the three expected rails. The
-    last vector has no precharge window, because the run stops before it.
+    last vector has no precharge window, because the run stops before it. A
+    run in which flag_n falls or the alarm rises gives no rows.
     """
     time = signal(waves, "time")
     vdd = supply_level(waves)
@@ -302,6 +378,7 @@ def array_handshakes(waves, vectors):
                            f"for {len(vectors)} vectors")
     if any(not rise < fall for rise, fall in zip(rises, falls)):
         raise MeasureError("req falls before it rises")
+    require_clean(waves, rises[0])
     eval_length, precharge_length = phase_windows(rises, falls)
 
     rows = []

@@ -139,12 +139,15 @@ def main():
                                                PLANE_CODES)
         params = measure_model.plane_parameters(plane)
 
-        # characterise the columns on the plane deck's edges
+        # characterise the columns and the checker on the plane deck's edges
         schedule = measure_model.column_schedule(plane)
         with open(os.path.join(folder, "column.source"), "w") as out:
             measure_model.write_column_source(schedule, out)
-        params.update(measure_model.column_parameters(
-            run_spice(folder, "column", header, netlist), schedule))
+        column = run_spice(folder, "column", header, netlist)
+        params.update(measure_model.column_parameters(column, schedule))
+        for index, charge in enumerate(measure_model.checker_charges(column, schedule)):
+            report(f"checker {index}: {charge['eval']:.2f} fC in evaluate, "
+                   f"{charge['precharge']:.2f} fC in precharge")
 
         params_path = os.path.join(folder, "model_params.txt")
         with open(params_path, "w") as out:

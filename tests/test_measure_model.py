@@ -16,8 +16,8 @@ from waves import MeasureError, read_wrdata  # noqa: E402
 CASES = os.path.join(ROOT, "tests", "cases", "model")
 MODEL = os.path.join(ROOT, "model", "amiplan_model.sv")
 CODES = [stimulus.rail_levels(0), dict(stimulus.rail_levels(0), a_t=1)]
-SCHEDULE = dict(eval_rise=0.5, term_rise=1.1, eval_fall=2.7, term_fall=3.2, req_fall=2.1,
-                eval_length=2.1, precharge_length=2.9)
+SCHEDULE = dict(eval_rise=0.5, term_rise=1.1, ack_rise=1.8, req_fall=2.1, eval_fall=2.7,
+                term_fall=3.2, ack_fall=3.9, precharge_length=2.9)
 
 
 def case(name):
@@ -30,13 +30,14 @@ def plane_params(record):
 
 
 def edit_column(path, name, change):
-    """Rewrite one column of a record with change(value)."""
-    lines = path.read_text().splitlines()
-    column = lines[0].split().index(name)
+    """Rewrite one column of a record with change(time, value)."""
+    lines = [line for line in path.read_text().splitlines() if not line.startswith("*")]
+    header = lines[0].split()
+    column = header.index(name)
     rows = [lines[0]]
     for line in lines[1:]:
         fields = line.split()
-        fields[column] = f"{change(float(fields[column])):.10e}"
+        fields[column] = f"{change(float(fields[0]), float(fields[column])):.10e}"
         rows.append(" ".join(fields))
     path.write_text("\n".join(rows) + "\n")
 
@@ -98,7 +99,7 @@ def test_plane_fails_on_a_missing_vector():
 def test_plane_fails_when_ack_never_rises(tmp_path):
     print("model test: plane record with ack held low")
     path = copy_case("plane_a_first.dat", tmp_path)
-    edit_column(path, "v(ack)", lambda value: 0.0)
+    edit_column(path, "v(ack)", lambda time, value: 0.0)
     with pytest.raises(MeasureError, match="ack never rose"):
         measure_model.plane_handshakes(read_wrdata(str(path)), CODES)
 
@@ -122,8 +123,9 @@ def test_kept_minterm_of_each_code():
 
 def test_column_known_answer():
     # Column k falls 50 + 10k ps after its term, so each position differs.
-    # eval glitches at 1.25 ns, before the nominal req rise at 3 ns. Column 7
-    # returns 450 ps before its term falls.
+    # req and eval glitch before the nominal req rise at 3 ns. Column 7
+    # returns 450 ps before its term falls. The held columns and the clean
+    # checkers differ, so only their means give these values.
     print("model test: column deck")
     params = measure_model.column_parameters(read_wrdata(case("column.dat")), SCHEDULE)
     for k in range(8):
@@ -137,13 +139,58 @@ def test_column_known_answer():
         assert params[f"column_return_ns_{k}"] == pytest.approx(returned, abs=1e-4)
     assert params["column_held_eval_fc"] == pytest.approx(-2.0, abs=0.01)
     assert params["column_held_precharge_fc"] == pytest.approx(2.0, abs=0.01)
+    assert params["checker_eval_fc"] == pytest.approx(95.0, abs=0.05)
+    assert params["checker_precharge_fc"] == pytest.approx(135.0, abs=0.05)
+    assert params["checker_all_low_eval_fc"] == pytest.approx(25.0, abs=0.05)
+    assert params["checker_all_low_precharge_fc"] == pytest.approx(45.0, abs=0.05)
+    assert len(params) == 7 * 8 + 6
+
+
+def test_checker_charges_of_each_instance():
+    print("model test: each checker's charge")
+    charges = measure_model.checker_charges(read_wrdata(case("column.dat")), SCHEDULE)
+    expected = ((90, 130), (95, 135), (100, 140), (25, 45))
+    assert len(charges) == len(expected)
+    for charge, (evaluate, precharge) in zip(charges, expected):
+        assert charge["eval"] == pytest.approx(evaluate, abs=0.05)
+        assert charge["precharge"] == pytest.approx(precharge, abs=0.05)
 
 
 def test_column_fails_when_a_column_never_fires(tmp_path):
     print("model test: column 5 held high")
     path = copy_case("column.dat", tmp_path)
-    edit_column(path, "v(xcol5.col)", lambda value: 1.8)
+    edit_column(path, "v(xcol5.col)", lambda time, value: 1.8)
     with pytest.raises(MeasureError, match="column 5"):
+        measure_model.column_parameters(read_wrdata(str(path)), SCHEDULE)
+
+
+@pytest.mark.parametrize("checker", [1, 3])
+def test_column_fails_when_a_checker_flags(tmp_path, checker):
+    print(f"model test: checker {checker} flags during evaluate")
+    path = copy_case("column.dat", tmp_path)
+    edit_column(path, f"v(flag_n{checker})",
+                lambda time, value: 0.0 if 4.5e-9 < time < 6.5e-9 else value)
+    with pytest.raises(MeasureError, match=f"flag_n{checker}"):
+        measure_model.column_parameters(read_wrdata(str(path)), SCHEDULE)
+
+
+def test_column_fails_without_a_checker_supply():
+    print("model test: column record without checker 3's supply")
+    waves = read_wrdata(case("column.dat"))
+    del waves["i(vchk3_supply)"]
+    with pytest.raises(MeasureError, match="vchk3_supply"):
+        measure_model.column_parameters(waves, SCHEDULE)
+
+
+def test_column_fails_unless_req_rises_once(tmp_path):
+    print("model test: column record with req held low, then pulsed twice")
+    path = copy_case("column.dat", tmp_path)
+    edit_column(path, "v(req)", lambda time, value: value if time < 2e-9 else 0.0)
+    with pytest.raises(MeasureError, match="req rose 0 times"):
+        measure_model.column_parameters(read_wrdata(str(path)), SCHEDULE)
+    path = copy_case("column.dat", tmp_path)
+    edit_column(path, "v(req)", lambda time, value: 0.0 if 4.05e-9 < time < 4.15e-9 else value)
+    with pytest.raises(MeasureError, match="req rose 2 times"):
         measure_model.column_parameters(read_wrdata(str(path)), SCHEDULE)
 
 
@@ -154,13 +201,20 @@ def test_column_source_rows(tmp_path):
         finish = measure_model.write_column_source(SCHEDULE, out)
     rows = [line.split() for line in path.read_text().splitlines() if not line.startswith("*")]
     assert finish == pytest.approx(3.0 + 2.1 + 2.9 + 1.0)
-    assert [float(row[0]) * 1e9 for row in rows] == pytest.approx([0.0, 3.5, 4.1, 5.7, 6.2, 9.0])
-    assert [row[2] for row in rows] == ["0s", "1s", "1s", "0s", "0s", "0s"]
-    assert [row[3] for row in rows] == ["0s", "0s", "1s", "1s", "0s", "0s"]
-    assert [row[1] for row in rows] == ["0s"] * 5 + ["1s"]
-    late = dict(SCHEDULE, term_rise=0.4)
-    with pytest.raises(MeasureError, match="out of order"):
-        measure_model.write_column_source(late, open(tmp_path / "late.source", "w"))
+    assert [float(row[0]) * 1e9 for row in rows] == pytest.approx(
+        [0.0, 3.0, 3.5, 4.1, 4.8, 5.1, 5.7, 6.2, 6.9, 9.0])
+    columns = {name: [row[index] for row in rows]
+               for index, name in enumerate(("finish", "eval", "ack", "req", "term0"), start=1)}
+    assert columns["req"] == ["0s", "1s", "1s", "1s", "1s", "0s", "0s", "0s", "0s", "0s"]
+    assert columns["eval"] == ["0s", "0s", "1s", "1s", "1s", "1s", "0s", "0s", "0s", "0s"]
+    assert columns["term0"] == ["0s", "0s", "0s", "1s", "1s", "1s", "1s", "0s", "0s", "0s"]
+    assert columns["ack"] == ["0s", "0s", "0s", "0s", "1s", "1s", "1s", "1s", "0s", "0s"]
+    assert columns["finish"] == ["0s"] * 9 + ["1s"]
+    assert all(row[5:] == [row[5]] * 8 for row in rows)
+    for name, value in (("term_rise", 0.4), ("ack_fall", 2.0), ("eval_rise", -0.1)):
+        with pytest.raises(MeasureError, match="out of order"):
+            measure_model.write_column_source(dict(SCHEDULE, **{name: value}),
+                                              open(tmp_path / "late.source", "w"))
 
 
 @pytest.mark.parametrize("record, vectors", [("array_worst_first.dat", [3, 5, 6]),
@@ -197,6 +251,14 @@ def test_array_and_comparison_in_both_orders(record, vectors):
     model[1]["word"]["d_f"] = 1
     with pytest.raises(MeasureError, match="d_f"):
         measure_model.compare(model, rows)
+
+
+def test_array_fails_on_a_false_flag(tmp_path):
+    print("model test: array run with flag_n low in the second evaluate")
+    path = copy_case("array_worst_first.dat", tmp_path)
+    edit_column(path, "v(flag_n)", lambda time, value: 0.0 if 10.5e-9 < time < 12e-9 else value)
+    with pytest.raises(MeasureError, match="flag_n falls"):
+        measure_model.array_handshakes(read_wrdata(str(path)), [3, 5, 6])
 
 
 def test_array_fails_with_too_few_vectors():
@@ -245,7 +307,9 @@ def typical_parameters():
                  "plane_all_low", "column_held"):
         params[f"{name}_eval_fc"] = 10.0
         params[f"{name}_precharge_fc"] = 20.0
-    params.update(term_fc=10.0, hit_term_fc=10.0)
+    params.update(term_fc=10.0, hit_term_fc=10.0, checker_eval_fc=40.0,
+                  checker_precharge_fc=50.0, checker_all_low_eval_fc=7.0,
+                  checker_all_low_precharge_fc=9.0)
     for k in range(8):
         params.update({f"column_ns_{k}": 0.05 + 0.1 * k, f"output_ns_{k}": 0.06,
                        f"column_eval_fc_{k}": 5.0, f"rail_fc_{k}": 15.0,
@@ -314,18 +378,35 @@ def test_model_sums_its_stages(tmp_path):
         delay = (params["req_eval_ns"] + params["eval_lines_ns"] + params["release_ns"]
                  + params["term_ns"] + params[f"column_ns_{k}"] + params[f"output_ns_{k}"])
         assert row["delay_ns"] == pytest.approx(delay, abs=1e-4)
-        # six evaluate nets and blocks, the term, hit_term, three fired columns with rails
-        # and three held columns
-        assert row["eval_fc"] == pytest.approx(6 * 10 + 10 + 10 + 3 * (5 + 15 + 10))
-        assert row["precharge_fc"] == pytest.approx(6 * 20 + 3 * (70 + 20))
+        # six evaluate nets and blocks, the term, hit_term, three fired columns with rails,
+        # three held columns and the checker
+        assert row["eval_fc"] == pytest.approx(6 * 10 + 10 + 10 + 3 * (5 + 15 + 10) + 40)
+        assert row["precharge_fc"] == pytest.approx(6 * 20 + 3 * (70 + 20) + 50)
 
 
-@pytest.mark.parametrize("change", ["missing", "unknown", "twice"])
+def test_model_charge_of_a_pair_at_11(tmp_path):
+    # Every column holds and the checker sees no rail move, so the plane, the
+    # columns and the checker give their all-low charges.
+    print("model test: charge of a pair at 11 from a parameter file in Icarus")
+    result = run_model(tmp_path, case("model_cases.sv"), typical_parameters())
+    assert result.returncode == 0 and "ERROR" not in result.stdout + result.stderr
+    rows = {fields[1]: dict(zip(fields[2::2], fields[3::2]))
+            for fields in (line.split() for line in result.stdout.splitlines())
+            if fields and fields[0] == "case"}
+    assert rows["pair11"]["ack"] == "1"
+    assert float(rows["pair11"]["eval_fc"]) == pytest.approx(5 * 10 + 10 + 10 + 6 * 10 + 7)
+    assert float(rows["pair11"]["precharge_fc"]) == pytest.approx(5 * 20 + 20 + 6 * 20 + 9)
+    assert float(rows["vector6"]["eval_fc"]) == pytest.approx(6 * 10 + 10 + 10 + 90 + 40)
+
+
+@pytest.mark.parametrize("change", ["missing", "missing_checker", "unknown", "twice"])
 def test_model_refuses_a_bad_parameter_file(tmp_path, change):
     print(f"model test: parameter file with a {change} name")
     params = typical_parameters()
     if change == "missing":
         del params["term_ns"]
+    elif change == "missing_checker":
+        del params["checker_all_low_precharge_fc"]
     elif change == "unknown":
         params["term_nss"] = 0.1
     result_bench = os.path.join(ROOT, "model", "amiplan_model_vectors.sv")

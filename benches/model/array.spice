@@ -21,7 +21,7 @@ Afinish_level [finish_late] [stop] finish_level
 .tran 50p 70n uic
 .control
 set num_threads=1
-set nodes = ( v(vdd_src) v(vdd) v(req) v(ack) v(s_t) v(s_f) v(d_t) v(d_f) v(p_t) v(p_f) )
+set nodes = ( v(vdd_src) v(vdd) v(vlogic_src) v(req) v(ack) v(flag_n) v(alarm) v(s_t) v(s_f) v(d_t) v(d_f) v(p_t) v(p_f) )
 save $nodes v(stop)
 stop when v(stop) > 0.5
 run

@@ -104,13 +104,19 @@ def plane_record(path, miss_order):
 def column_record(path):
     """One column deck record on a nominal req rise at 3 ns.
 
-    eval glitches at 1.25 ns while the supplies ramp, then rises at 3.5 ns and
-    falls at 5.7 ns. Term k rises at 4.1 ns, column k falls 50 + 10k ps later
-    and its output 60 ps after that. The terms fall at 6.2 ns, the columns
-    rise 50 ps later and the outputs fall 60 ps after them. Column 7 has a weak
-    pulldown and rises 50 ps after eval falls, before its term.
+    req and eval glitch while the supplies ramp, and flag_n is low until 1 ns.
+    Then req rises at 3.02 ns, eval at 3.5, term k at 4.1, ack at 4.8, req
+    falls at 5.1, eval at 5.7, the terms at 6.2 and ack at 6.9, so the
+    evaluate window runs from 2.92 to 5.0 ns and the precharge window from 5.0
+    to 7.9 ns.
+    Column k falls 50 + 10k ps after its term and its output 60 ps after that.
+    The columns rise 50 ps after the terms fall and the outputs fall 60 ps
+    later. Column 7 has a weak pulldown and rises 50 ps after eval falls,
+    before its term.
     """
-    signals = {"v(vdd_src)": [(0.0, VDD)],
+    signals = {"v(vdd_src)": [(0.0, VDD)], "v(vlogic_src)": [(0.0, VDD)],
+               "v(req)": level([(0.6, VDD), (1.5, 0.0), (3.02, VDD), (5.1, 0.0)]),
+               "v(ack)": level(pulse(4.8, 6.9)),
                "v(eval)": level([(1.24, 0.9), (1.26, 0.0), (3.5, VDD), (5.7, 0.0)])}
     for k in range(8):
         fall = 4.15 + 0.01 * k
@@ -120,10 +126,22 @@ def column_record(path):
         signals[f"v(out{k})"] = level(pulse(fall + 0.06, back + 0.06))
         signals[f"i(vcol{k}_supply)"] = pulses([(4.1, 4.3, 0.1), (6.0, 6.2, 0.4)])
         signals[f"i(vout{k})"] = pulses([(4.2, 4.4, 0.08), (6.3, 6.5, -0.08)])
-    signals["v(xcol8.col)"] = [(0.0, VDD)]
-    signals["v(out8)"] = [(0.0, 0.0)]
-    signals["i(vcol8_supply)"] = pulses([(3.5, 3.7, -0.01), (5.7, 5.9, 0.01)])
-    signals["i(vout8)"] = [(0.0, 0.0)]
+
+    # held columns with a mean of -2 fC in evaluate and 2 fC in precharge
+    for n in range(9, 18):
+        scale = 0.6 + 0.1 * (n - 9)
+        signals[f"i(vcol{n}_supply)"] = pulses([(3.5, 3.7, -0.01 * scale),
+                                                (5.7, 5.9, 0.01 * scale)])
+
+    # clean checkers of 90, 95 and 100 fC in evaluate and 130, 135 and 140 fC
+    # in precharge, the all-low one 25 and 45 fC
+    # Pulses sit just inside each side of the window edge at 5.0 ns, and one
+    # after the precharge window must not count.
+    for k, (evaluate, precharge) in enumerate(((90, 130), (95, 135), (100, 140), (25, 45))):
+        signals[f"i(vchk{k}_supply)"] = pulses([
+            (3.05, 3.25, (evaluate - 10) / 200), (4.85, 4.95, 0.1),
+            (5.05, 5.15, 0.1), (6.9, 7.1, (precharge - 10) / 200), (8.0, 8.2, 0.3)])
+        signals[f"v(flag_n{k})"] = level([(1.0, VDD)])
     write_record(path, signals, 9.0)
 
 
@@ -134,7 +152,8 @@ def array_record(path, vectors, delays):
     two of them 50 and 100 ps sooner. Each evaluate draws 0.5 mA for 1 ns and
     each precharge 0.8 mA for 1 ns.
     """
-    signals = {"v(vdd_src)": [(0.0, VDD)], "v(req)": [], "v(ack)": []}
+    signals = {"v(vdd_src)": [(0.0, VDD)], "v(vlogic_src)": [(0.0, VDD)], "v(req)": [],
+               "v(ack)": [], "v(flag_n)": [(0.0, VDD)], "v(alarm)": [(0.0, 0.0)]}
     rails = {f"v({name}_{side})": [] for name in "sdp" for side in "tf"}
     spans = []
     for index, (vector, delay) in enumerate(zip(vectors, delays)):
