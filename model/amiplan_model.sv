@@ -63,40 +63,44 @@ module amiplan_model (
 
   // set the typical values, from the model bench at tt
   task automatic use_typical();
-    req_eval_ns = 0.5034;
-    eval_lines_ns = 0.1636;
+    req_eval_ns = 0.4638;
+    eval_lines_ns = 0.1637;
     release_ns = 0.3395;
-    term_ns = 0.1123;
+    term_ns = 0.1121;
     ack_ns = 0.7589;
-    term_fall_ns = 1.073;
-    ack_fall_ns = 1.839;
+    term_fall_ns = 1.029;
+    ack_fall_ns = 1.796;
     for (int k = 0; k < POSITIONS; k++) begin
-      column_ns[k] = 0.04927;
-      output_ns[k] = 0.06447;
-      column_return_ns[k] = 0.0462;
-      output_return_ns[k] = 0.0615;
-      column_eval_fc[k] = 7.168;
-      rail_fc[k] = 16.41;
-      column_precharge_fc[k] = 76.71;
+      column_ns[k] = 0.04925;
+      output_ns[k] = 0.06435;
+      column_return_ns[k] = 0.04633;
+      output_return_ns[k] = 0.06712;
+      column_eval_fc[k] = 7.118;
+      rail_fc[k] = 18.4;
+      column_precharge_fc[k] = 76.44;
     end
-    handshake_eval_fc = 262.0;
-    eval_net_eval_fc = 89.81;
+    handshake_eval_fc = 258.5;
+    eval_net_eval_fc = 89.8;
     eval_b_net_eval_fc = 0.0;
-    release_net_eval_fc = 76.32;
-    ack_net_eval_fc = 38.91;
-    plane_eval_fc = 52.29;
-    plane_all_low_eval_fc = 49.83;
+    release_net_eval_fc = 76.34;
+    ack_net_eval_fc = 38.93;
+    plane_eval_fc = 52.47;
+    plane_all_low_eval_fc = 46.0;
     term_fc = 8.949;
-    hit_term_fc = 12.02;
-    column_held_eval_fc = -1.651;
-    handshake_precharge_fc = 310.4;
+    hit_term_fc = 12.01;
+    column_held_eval_fc = -1.662;
+    checker_eval_fc = 94.27;
+    checker_all_low_eval_fc = 26.29;
+    handshake_precharge_fc = 312.5;
     eval_net_precharge_fc = 0.0;
-    eval_b_net_precharge_fc = 35.72;
+    eval_b_net_precharge_fc = 35.73;
     release_net_precharge_fc = 0.0;
     ack_net_precharge_fc = 0.0;
-    plane_precharge_fc = 350.9;
-    plane_all_low_precharge_fc = 379.8;
-    column_held_precharge_fc = 1.67;
+    plane_precharge_fc = 354.7;
+    plane_all_low_precharge_fc = 379.4;
+    column_held_precharge_fc = 1.654;
+    checker_precharge_fc = 135.3;
+    checker_all_low_precharge_fc = 46.2;
   endtask
 
 

@@ -339,7 +339,7 @@ def test_model_behaviour_cases(tmp_path):
             if fields and fields[0] == "case"}
     assert rows["reset"]["word"] == "000000" and rows["reset"]["ack"] == "0"
     assert rows["vector6"]["word"] == "011010" and rows["vector6"]["ack"] == "1"
-    assert float(rows["vector6"]["delay_ns"]) == pytest.approx(1.232, abs=0.002)
+    assert float(rows["vector6"]["delay_ns"]) == pytest.approx(1.193, abs=0.002)
     assert rows["spacer"]["word"] == "000000" and rows["spacer"]["ack"] == "0"
     assert rows["pair11"]["word"] == "000000" and rows["pair11"]["ack"] == "1"
     assert float(rows["pair11"]["eval_fc"]) < float(rows["vector6"]["eval_fc"])
