@@ -268,13 +268,15 @@ phase is the sum of its blocks' charges.
 | The kept term and hit_term | term_fc, hit_term_fc | |
 | Each fired column and its output rail | column_eval_fc_k, rail_fc_k | column_precharge_fc_k |
 | Each held column | column_held_eval_fc | column_held_precharge_fc |
+| Checker, with one rail of each pair risen | checker_eval_fc | checker_precharge_fc |
+| Checker with every rail low, for a pair at 11 | checker_all_low_eval_fc | checker_all_low_precharge_fc |
 
 Ack rises ack_ns after release. After req falls, the outputs return to the spacer after
 term_fall_ns, column_return_ns_k and output_return_ns_k, and ack falls ack_fall_ns after req.
 
 Without arguments the model uses the typical values of the model bench at tt. To simulate
 another corner, pass the parameter file that the model bench writes (`model_params.txt` in
-its run folder), which must name all 81 parameters:
+its run folder), which must name all 85 parameters:
 
 ```
 iverilog -g2012 -o model.vvp model/amiplan_model.sv model/amiplan_model_vectors.sv
@@ -285,26 +287,41 @@ The model bench (`scripts/model_bench.py`, bench `model` of `signoff/amiplan.tom
 the stages and blocks at each corner in two block decks, both on the extracted plane. The
 plane deck runs the handshake and the plane with the column loads of the plane bench, ack
 loaded by the output latches and the alarm block, for vector 0 and then for vector 0 with
-pair a at 11. The column deck fires one OR column through each position, with the output
-loads of the array, and replays the plane deck's eval and term edges from latches. Each block
-has its own supply sense source, and each net that a block drives has one too, so a block's
-charge does not count the nets it charges. The bench then runs the model over the eight
-vectors and the whole array once, with the timing bench's driver, and prints these figures.
+pair a at 11. Its first req rise comes 210 ps after the rails, as every later one does.
 
-| Corner | delay_error_pct | Model delay | Array delay | charge_error_pct |
-|---|---|---|---|---|
-| tt | 1.11 | 1.2451 ns | 1.2339 ns | 2.35 |
-| ss_cold | 2.43 | 1.9320 ns | 1.9113 ns | 2.17 |
-| ff_hot | 1.16 | 0.9485 ns | 0.9401 ns | 1.04 |
-| sf_cold | 2.90 | 1.6575 ns | 1.6332 ns | 1.94 |
-| fs_hot | 0.81 | 1.1367 ns | 1.1318 ns | 2.42 |
+The column deck fires nine OR columns and holds fifteen. Column k fires through position k
+and column 8 through position 0, so every term still drives three column gates. Every rail
+carries the load of an array output: a dlxtn_1 latch, the D pin of the alarm block's
+dfstp_1, 3 fF of wire and one rail of a checker (cells/amiplan_checker.spice). Checkers 0
+to 2 watch pairs of one fired and one held rail, with the fired rail on either side, and
+their mean gives the checker's charge for a valid word. Checker 3 watches six held rails and
+gives its charge for a pair at 11. Latches replay the plane deck's req, eval, term and ack
+edges, req on vlogic as in the array. The charge windows start 100 ps before the deck's own
+req edges, because its req latch delays a rise and a fall by different amounts, and the
+evaluate window ends where the precharge window starts.
 
-These are the model bench's figures in the run of `signoff run signoff/amiplan.toml` on commit
-c130b4d that the datasheet names.
-The delay error is the worst over the eight vectors of |model - array| / array, and the limit
-is 15%. The model's delay is above the array's worst at every corner, by 5 to 25 ps. The charge
-error is the worst over the vectors and both phases, and no row holds it. The model's mean
-evaluate charge is within 0.3% of the array's, and its precharge charge is 1.0% to 2.3% over.
+Each block has its own supply sense source, and each net that a block drives has one too, so
+a block's charge does not count the nets it charges. The bench then runs the model over the
+eight vectors and the whole array once, with the timing bench's driver, and prints these
+figures. It gives no figure if a checker's flag_n in the column deck, or flag_n or the alarm
+in the array run, reads as raised after the first req rise.
+
+| Corner | delay_error_pct | Model delay | Array delay | charge_error_pct | CPU |
+|---|---|---|---|---|---|
+| tt | 0.18 | 1.1932 ns | 1.1947 ns | 2.05 | 59 s |
+| ss_cold | 1.32 | 1.8232 ns | 1.8173 ns | 1.96 | 65 s |
+
+These are `signoff sim signoff/amiplan.toml model --corner C --samples 0` on commit 00f6495,
+run two at a time, and the CPU column is the user time of each call. The other three corners
+run in the sign-off. The delay error is the worst
+over the eight vectors of |model - array| / array, and the limit is 15%. The charge error is
+the worst over the vectors and both phases, and no row holds it. The model's mean evaluate
+charge is within 0.2% of the array's, and its precharge charge is 1.8% over at both corners.
+
+The checker draws 94.3 fC in evaluate and 135.3 fC in precharge at tt (78.3 fC and 115.1 fC
+at ss_cold), about 13% of each phase. Checker 1, whose fired rails are two false rails and
+one true rail, draws 1.0 fC more in evaluate than checkers 0 and 2 at tt, which have two
+true rails and one false rail. The checker's charge therefore depends slightly on the word.
 
 ## CPU time
 
