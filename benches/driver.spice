@@ -23,7 +23,13 @@ Asequence [tie] step tie [running bit_a bit_b bit_c] sequencer
 Aopen ack_low rails_open open_delay
 .model open_delay d_buffer rise_delay=10p fall_delay=100p
 Areq_time ack_low req_timed req_delay
-Areq [req_timed go_digital running] drive_req gate_and
+Areq [req_timed go_digital running_late] drive_req gate_and
+
+* hold the first req back behind its rails
+* ack is already low when the first vector opens, so req_timed is high and
+* req would rise in the same step as the first code.
+Arun_late running running_late run_delay
+.model run_delay d_buffer rise_delay=210p fall_delay=1p
 Aclose drive_req req_tail close_delay
 .model close_delay d_buffer rise_delay=1p fall_delay=100p
 Aenable_any [rails_open req_tail] enable_raw gate_or

@@ -7,9 +7,9 @@
 * The precharge PMOS's own off current, many times the rail NMOS's at every
 * corner, holds it high.
 XMPRT rose_t quiet_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ refills about 3 fF while req and ack are low
-XMRT rose_t rail_t vss vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.10 ps=3.10 $ low Vt, a standard NMOS barely conducts at vdd/2 at ss and -40 C
+XMRT rose_t rail_t vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide, it conducts only about 7 uA/um at vdd/2 at ss and -40 C
 XMPRF rose_f quiet_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ equal to XMPRT
-XMRF rose_f rail_f vss vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.10 ps=3.10 $ equal to XMRT
+XMRF rose_f rail_f vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equal to XMRT
 
 * raise hit once both rise nodes are low
 * The twin stacks take the rise nodes in both orders, so either valid rail
@@ -37,13 +37,14 @@ XMADP armed arm_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 
 XMADN armed arm_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ drops armed within 50 ps of req fall
 
 * raise a fall node while its rail is low and armed
-* Each is a skewed inverter of its rail powered from armed, so the wrong
-* rail's fall node is high all through evaluate and a valid rail's rises only
-* while it dips.
-XMFTP fell_t rail_t armed vdd sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.35 ad=0.37 as=0.37 pd=3.10 ps=3.10 $ low Vt, a standard PMOS is near off at vdd/2 at ss and -40 C
-XMFTN fell_t rail_t vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-down puts the threshold well above vdd/2
-XMFFP fell_f rail_f armed vdd sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.35 ad=0.37 as=0.37 pd=3.10 ps=3.10 $ equal to XMFTP
-XMFFN fell_f rail_f vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ equal to XMFTN
+* Each is a ratioed inverter of its rail powered from armed. The rail NMOS
+* holds a valid rail's fall node low against the always-on PMOS, and lets it go
+* as soon as the rail dips below about 0.6 vdd, where a PMOS gated by the rail
+* would still be near off at ss and -40 C.
+XMFTP fell_t vss armed vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ about 0.2 mA, lifts the fall node past Vtn within 10 ps of a dip
+XMFTN fell_t rail_t vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about five times the PMOS at a full rail, so the node sits near 0.2 V
+XMFFP fell_f vss armed vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ equal to XMFTP
+XMFFN fell_f rail_f vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equal to XMFTN
 XMDFT fell_t quiet vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ empties the fall node while req and ack are low
 XMDFF fell_f quiet vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ equal to XMDFT
 
@@ -54,12 +55,13 @@ XMDFF fell_f quiet vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12
 XMPN lost_n quiet_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ refills about 3 fF while req and ack are low
 XMPNA lost_a quiet_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ inner node starts high
 XMPNB lost_b quiet_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ equal to XMPNA
-XMNT1 lost_n fell_t lost_a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small gate keeps the fall node light
-XMNF1 lost_a fell_f vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ equal to XMNT1
-XMNF2 lost_n fell_f lost_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ equal to XMNT1
-XMNT2 lost_b fell_t vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ equal to XMNT1
-XMLHP lost_hit lost_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ one flag gate
+XMNT1 lost_n fell_t lost_a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ small gate keeps the fall node light
+XMNF1 lost_a fell_f vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ equal to XMNT1
+XMNF2 lost_n fell_f lost_b vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ equal to XMNT1
+XMNT2 lost_b fell_t vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ equal to XMNT1
+XMLHP lost_hit lost_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.10 ps=3.10 $ strong pull-up raises the threshold, so a small drop of lost_n flags
 XMLHN lost_hit lost_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ one flag gate
+XMKL lost_n lost_hit vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, holds lost_n against a valid pair's stack leakage through a 200 ns hold at 125 C
 
 .ends amiplan_checker_pair
 

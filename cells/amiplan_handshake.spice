@@ -64,10 +64,11 @@ XMRL6 release rln vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 p
 * replicate an OR column with its output load
 Xrep hit_term vss vss vss vss vss vss vss eval rep vdd vss amiplan_or_column
 Xrepl rep ack vss vss vdd vdd repq sky130_fd_sc_hd__dlxtn_1
-* The alarm block loads each rail with one input of these three cells.
-Xrepf ack rep vdd vss vss vdd vdd repf sky130_fd_sc_hd__dfrtp_1
-Xrepi rep vss vss vdd vdd repi sky130_fd_sc_hd__clkinv_1
-Xrepn rep vss vss vss vdd vdd repn sky130_fd_sc_hd__nand2_1
+* The alarm block loads each rail with the D pin of a dfstp_1, and the
+* checker with the gates of its rise and fall sensors.
+Xrepf ack rep vdd vss vss vdd vdd repf sky130_fd_sc_hd__dfstp_1
+XMRCR vss rep vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the checker's rise sensor gate
+XMRCF vss rep vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the checker's fall sensor gate
 
 * detect all three miss lines back high
 * Series NMOS put the NAND3 threshold high, above the interplane NAND's.
