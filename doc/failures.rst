@@ -278,3 +278,91 @@ Cause
 
 Fix
    The stop time is 600 ns.
+
+Checker missed every lost rail in its first cut
+-----------------------------------------------
+
+Symptom
+   The first checker in the array (signoff sim upsets at tt, outside the
+   history of main) caught 44 of 58 output-changing pulses (75.86%). Every
+   pair at 11 was flagged, but none of the eight dips of a valid high rail,
+   even dips to 0 V that lasted 130 ps past vdd/2.
+
+Cause
+   Its lost detector pulled a node up through a stack of four PMOS gated by
+   req, the arming node and both rails. The stack was too weak to lift the
+   node past its sense threshold within a dip.
+
+Fix
+   The lost detector was rebuilt around a fall node for each rail and a
+   rise node for each rail, as below.
+
+Lost rails sensed too slowly with standard devices
+--------------------------------------------------
+
+Symptom
+   The next cut sensed each rail's fall with a skewed CMOS inverter powered
+   from armed. With low-Vt devices it caught 56 of 57 output-changing pulses
+   at tt (98.25%). Those devices are outside the two device types that the
+   array may use, so the rise and fall sensors were rebuilt with nfet_01v8
+   and pfet_01v8. With a ratioed fall node (a PMOS of 0.42/0.25 always on
+   from armed, against the rail's NMOS of 1 um), the upsets bench caught 52
+   of 58 at tt (89.66%) and 49 of 63 at ss_cold (77.78%).
+
+Cause
+   A standard PMOS gated by a rail at vdd/2 conducts about 0.8 uA/um at ss
+   and -40 C, and an NMOS about 7 uA/um, so no gate on the rail itself sees a
+   dip that only just passes vdd/2. The ratioed fall node avoids the PMOS,
+   but with a weak pull-up and a 0.42 um lost stack it needed a dip of about
+   110 ps past vdd/2 before lost_n passed its sense threshold.
+
+Fix
+   The fall node's pull-up became 0.84/0.15 against a 2 um rail NMOS, the
+   lost stack 0.84 um, and the sense inverter of lost_n was skewed high with
+   a 1.26 um PMOS. Coverage rose to 94.83% at tt (55 of 58) and 88.71% at
+   ss_cold (55 of 62), on commit 7239ea7. A fourth try with a 1.68 um lost
+   stack and a 2 um sense PMOS made the checker bench at tt no better (14
+   errors against 12, narrowest lost dip flagged 56.8 ps against 57.6 ps) and
+   was not kept.
+
+Result
+   The checker still misses dips of a valid rail shorter than about 60 ps
+   past vdd/2 at tt, and dips inside its blind interval, which is 66 ps at
+   ff_hot and 427 ps at ss_cold. alarm_coverage stays pending with these
+   three attempts of the checker.
+
+Stale convergence message at the end of every stopped run
+---------------------------------------------------------
+
+Symptom
+   About half the timing runs of one CI ended with "doAnalyses: Too many
+   iterations without convergence" after the stop condition was met, while
+   their records were complete.
+
+Cause
+   The operating point's first Newton attempt failed before gmin stepping
+   found it, and left its error text behind. When the stop condition paused
+   the transient, ngspice printed that stale text in place of "pause
+   requested".
+
+Fix
+   Every transient that stops on a condition starts with uic. Both supplies
+   are at 0 V at time 0, so the initial state is exact and no operating point
+   is needed. The runs now end with "pause requested", and the timing figures
+   at tt moved by under 1 ps.
+
+First req rose with its rails
+-----------------------------
+
+Symptom
+   In the benches that use the vector driver, the first handshake's req rose
+   in the same step as its rails, against the 200 ps that the interface
+   requires.
+
+Cause
+   ack is already low when the first vector opens, so the delayed copy of ack
+   that times req was already high.
+
+Fix
+   req also waits for a copy of the sequencer's running flag delayed by
+   210 ps, so the first handshake keeps the same timing as every later one.
