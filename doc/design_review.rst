@@ -266,3 +266,64 @@ The review also had minor findings, each fixed in the plan:
   gates' threshold (doc/crossings.rst).
 - The measured req-fall to ack-fall times (1.28 to 2.73 ns) replace the
   earlier targets in the budget table.
+
+Review of the checker, the core layout and the CPU budget
+---------------------------------------------------------
+
+The gate-level pair and rail detectors were replaced by a precharged
+checker in the array (cells/amiplan_checker.spice), and the plan was reviewed
+again by reading. The figures in this table come from ``signoff sim`` runs on
+commit 7239ea7 unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, state
+   * - R6
+     - The bench budgets added up to almost twice the CPU that a 2-core
+       machine can spend in CI, and the gate-level alarm took 45% of a
+       timing run.
+     - serious
+     - The limit is 200 minutes of CPU and 30 minutes on 8 cores. The
+       alarm block and the latches stay whole in every bench, and the
+       checker takes the place of the gate-level detectors (70 cells became
+       23).
+     - .ci/run prints its own wall time and CPU at its end, and the README
+       gives the figures of the run. A timing run at tt alone took 25.8 s
+       with the checker against 29 to 32 s before it. Built; the CI figure
+       is in the README.
+   * - R7
+     - A flag raised at the end of a request was cleared before the event
+       latch could take it.
+     - serious
+     - The checker's stacks stop at req fall, but its nodes precharge only
+       while req and ack are both low, so flag_n stays low at least from
+       req fall to ack fall.
+     - The checker bench's glitches that end at req fall, judged at the
+       alarm output through the real event latch, and the logic bench's
+       cases of an upset 1 ps before req falls (0 failures). Built. The
+       checker bench still misses short lost-rail dips (signoff/pending).
+
+The review also had minor findings:
+
+- The inner nodes of the checker's series stacks would keep charge from one
+  handshake to the next depending on which rail was high. The stacks are
+  twins with the rails in both orders, and their inner nodes are set in
+  every precharge, so either valid rail moves exactly one inner node. The
+  model's column deck measured a 1.0 fC difference in evaluate charge
+  between checkers watching different rails at tt.
+- The checker bench includes dips that only just pass vdd/2. It flags none
+  of them shorter than about 100 ps at tt (checker_bench in
+  signoff/pending).
+- The lost detector's blind interval is printed by the checker bench: 66 ps
+  at ff_hot, 129 ps at tt, 222 ps at sf_cold and 427 ps at ss_cold.
+- The alarm block stays whole in every bench, so a false word-check alarm
+  from the capture flip-flops would be seen. The capture flip-flops are
+  dfstp_1, whose setup time lifted the flow's setup slack from 3.1 ps to
+  118.5 ps.
+- The checker's layout and its one stated exception are not drawn yet.
