@@ -52,6 +52,9 @@ Block diagram
    * - Handshake with replica column
      - cells/amiplan_handshake.spice
      - schematic
+   * - Checker
+     - cells/amiplan_checker.spice
+     - schematic
    * - Alarm block
      - rtl/amiplan_alarm.sv
      - synthesised to sky130_fd_sc_hd cells by ``make alarm``
@@ -131,8 +134,8 @@ clears both C-elements, and a vlogic-powered inverter of rst_n holds ack and
 eval low while vdd ramps. The alarm block is cleared by rst_n and arms at the
 first req rise after reset.
 
-Alarm block
-~~~~~~~~~~~
+Checker and alarm block
+~~~~~~~~~~~~~~~~~~~~~~~
 
 .. list-table::
    :header-rows: 1
@@ -140,29 +143,40 @@ Alarm block
    * - Detector
      - Catches
      - How
-   * - Word capture
+   * - Word capture (alarm block)
      - A captured word that is not a valid code
-     - Six flip-flops capture the raw rails at ack rise. The pair and parity
-       check of that word is taken into a sticky register at the next ack
-       rise, so it shows by the following handshake's ack rise
-   * - Pair at 11
-     - A rail that rises on the wrong side
-     - A NAND2 of each pair sets a latch made of gates, cleared only while
-       req is low
-   * - Rail lost
-     - A high rail that dips or falls, and a low rail that rises and recovers
-       while req is high
-     - Per rail, one latch records that the rail has been high and a second
-       is set when the rail is then low while req is still high
+     - Six dfstp_1 flip-flops capture the raw rails at ack rise. The pair and
+       parity check of that word is taken into a sticky register at the next
+       ack rise, so it shows by the following handshake's ack rise
+   * - Pair at 11 (checker)
+     - A rail that rises on the wrong side, whether it stays or recovers
+     - Each rail discharges its own precharged rise node. A PMOS twin stack
+       raises the pair's hit node once both rise nodes are low
+   * - Rail lost (checker)
+     - A valid rail that dips or falls while req is high
+     - Either rise node arms the pair after two inverter delays. Armed powers
+       a ratioed fall node for each rail, held low by a high rail, and an
+       NMOS twin stack discharges lost_n once both fall nodes are high
+   * - Event latch (alarm block)
+     - Anything that pulled flag_n low
+     - A set-dominant gate latch, armed at the first req rise after reset
+       and cleared only by rst_n
 
-Any detector sets the sticky alarm, which only rst_n clears. The
-asynchronous detectors are loops of gates, because a flip-flop clocked by a
-rail, or a set pin, needs more pulse width than an upset gives. Every rail
-drives the same three cells (a dfrtp_1 D pin, a clkinv_1 and one input of a
-nand2_1), and the replica column carries the same load.
+The checker runs on vdd. Its nodes precharge only while req and ack are both
+low, and its stacks stop at req fall, so a flag raised at the end of a request
+holds flag_n low until ack falls. Every rail drives the same cells: its
+output latch, its capture flip-flop's D pin, and the checker's rise and fall
+sensor gates (2 um NMOS each). The replica column carries the same load.
+The checker misses dips of a valid rail shorter than about 60 ps past vdd/2
+at tt and dips inside its blind interval; the checker bench's figures are in
+the README.
 
 Results
 -------
+
+The figures in this section predate the checker. They describe the array with
+the gate-level detectors that it replaced, and the figures of the array with
+the checker are in the README's Results table, from the CI run that it names.
 
 Every figure below is from ``signoff run signoff/amiplan.toml -j 6`` on
 commit c130b4d in a clean clone, except the charge bench at ss_cold. That run

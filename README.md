@@ -5,18 +5,26 @@ smart-card security controllers. It computes s = a xor b xor c, the majority d a
 predictor p = s xor d of three dual-rail inputs, and it draws the same supply charge in every
 evaluate and precharge phase whatever the input vector. Every evaluate phase discharges exactly
 seven of the eight minterm lines, the three miss lines and one column of each output pair, all
-into identical loads. A 4-phase bundled-data handshake sequences the array, and an alarm block
-on the logic supply flags any output word that is not a valid code and any rail that moves
-while a request is open.
+into identical loads. A 4-phase bundled-data handshake sequences the array. A precharged checker
+on vdd watches the output rails while req is high and pulls flag_n low for a pair at 11 or a rail
+lost after its pair completed, and the alarm block on the logic supply holds that event and flags
+any captured word that is not a valid code.
 
 ```
  a_t a_f b_t b_f c_t c_f          term0..term7, hit_term             s_t s_f d_t d_f p_t p_f
- ---------------------> AND PLANE ----------------------> OR PLANE -----------------------> ALARM BLOCK -> alarm
-                        12 rows: 3 miss, 8 minterm, hit    6 columns x 8 positions
-                             ^        | miss_a miss_b miss_c     ^
-             eval eval_b release      | hit_term                 | eval
+ ---------------------> AND PLANE ----------------------> OR PLANE ---------+-------------> ALARM BLOCK -> alarm
+                        12 rows: 3 miss, 8 minterm, hit    6 columns x 8     |              (vlogic)
+                             ^        | miss_a miss_b miss_c  positions      v                 ^
+             eval eval_b release      | hit_term              ^  CHECKER (vdd) ---flag_n-------+
+                                      v                       | eval
  req, rst_n --------> HANDSHAKE: C1, release detector, replica OR column, C3, C4, C2 ---------> ack
 ```
+
+## Results
+
+RESULTS_TABLE
+
+## Blocks
 
 The blocks are hand-written SPICE subcircuits in `cells/`, one block a file, with the reason
 for every device size beside the device.
@@ -29,6 +37,7 @@ for every device size beside the device.
 | Keepered OR column with output inverter | cells/amiplan_or_column.spice |
 | C-element with reset | cells/amiplan_celement.spice |
 | Handshake | cells/amiplan_handshake.spice |
+| Checker, three pair cells and the flag_n merge | cells/amiplan_checker.spice |
 | Array top | cells/amiplan.spice |
 | Alarm block, synthesised to sky130_fd_sc_hd cells | rtl/amiplan_alarm.sv |
 
@@ -42,6 +51,7 @@ for every device size beside the device.
 | s_t s_f d_t d_f p_t p_f | out | Dual-rail outputs, all low between vectors |
 | rst_n | in | Active-low reset of the handshake and the alarm, on vlogic |
 | alarm | out | Sticky alarm on vlogic, cleared only by rst_n |
+| flag_n | out | The checker's flag on vdd, low from an upset until req and ack are both low; it must be wired to the alarm block's flag_n |
 | vdd vss | supply | Array supply and ground |
 | vlogic | supply | Alarm block supply, which also holds ack and eval low during reset |
 
@@ -89,7 +99,7 @@ droop is that of the worst kept line at evaluate entry, in % of vdd, against a 2
 The line must hold at least three times its foot's capacitance, so that charge sharing at
 evaluate entry costs under 25% of vdd. Magic's extraction adds 247 fF of wiring to the plane.
 
-## Results
+## Results before the checker
 
 The datasheet, `doc/datasheet.rst`, holds the results table of every row with its limit,
 worst figure and corner, the upsets coverage with every miss, the crossing and mismatch
@@ -176,6 +186,32 @@ The alarm block enters every transistor bench as `build/alarm/amiplan_alarm.spic
 the kit's subcircuit. signoff/amiplan.toml lists it as a cell with its `schematic` key. The
 `netlist` key includes a file as it is and left the kit cells that it instantiates undefined
 in ngspice, while the `schematic` key has signoff supply them.
+
+### Checker bench
+
+`benches/checker.sp` drives the checker alone from six copies of the OR column's output inverter,
+with each rail loaded by its output latch, 3 fF of wire and the alarm block, and req and rst_n from
+latches on vlogic. One transient plays the eight clean words, a 200 ns hold, pairs at 11, lost rails
+at several delays after their rise, shallow dips and glitches that end at req fall, each in its own
+handshake. `scripts/measure_checker.py` measures each glitch's time past vdd/2 on the rail itself
+and counts an error for a clean word that pulls flag_n below vlogic/2 or a glitch of 10 ps or more
+past vdd/2 that does not. The runs below are `signoff sim signoff/checker.toml checker --corner C
+--samples 0` on commit 7239ea7, on the schematic.
+
+| Corner | errors | Clean words flagged | narrowest_pair_ps | narrowest_lost_ps | narrowest_shallow_ps | blind_ps |
+|---|---|---|---|---|---|---|
+| tt | 12 | 0 | 18.9 | 57.6 | 101.8 | 128.6 |
+| ss_cold | 27 | 0 | 51.9 | 30.3 | none flagged | 426.7 |
+| ff_hot | 12 | 0 | 3.8 | 7.0 | 75.6 | 65.8 |
+| sf_cold | 28 | 0 | 31.7 | 40.9 | 137.2 | 221.6 |
+| fs_hot | 12 | 0 | 38.4 | 47.1 | 81.4 | 116.5 |
+| vlogic 1.62 V, vdd 1.98 V | 14 | 0 | 14.1 | 43.6 | 111.3 | 125.4 |
+| vlogic 1.98 V, vdd 1.62 V | 30 | 0 | 50.2 | 103.1 | none flagged | 425.8 |
+
+No clean word flagged at any corner. Every error is a lost-rail or shallow dip that was not
+flagged, so the bench is short of its 0 errors, and the row waits in `signoff/pending` with the
+checker's layout. The narrowest lost dip flagged is not the shortest one caught everywhere, because
+flagging depends on the dip's delay after the rise and on its depth. A run takes about 90 s.
 
 ### Upsets bench
 
@@ -378,6 +414,7 @@ is written by hand. The records in `tests/cases/` are generated by the `make_*.p
 | One AND-plane gate via on the wrong rail of its pair | tests/faults/plane_row_wrong_rail.patch | LVS in signoff/and_plane.toml |
 | The parity term dropped from the alarm's word check | tests/faults/alarm_parity_dropped.patch | logic_bench in signoff/amiplan.toml |
 | One OR-column pulldown 1.5 um long instead of 0.15 um | tests/faults/or_pulldown_long.patch | vectors_hot in signoff/amiplan.toml |
+| The checker's false-rail fall sensor gated by the true rail | tests/faults/checker_fall_wrong_rail.patch | function_typical in signoff/amiplan.toml |
 
 With the long pulldown, the model bench at tt gives vector 5 a delay of 1.534 ns against
 1.230 ns for the others (column_ns_5 rises from 0.049 to 0.283 ns), and the array run gives
