@@ -1,67 +1,63 @@
 * amiplan output checker
 
-.subckt amiplan_checker_pair rail_t rail_f req_b quiet quiet_b hit lost_hit vdd vss
+.subckt amiplan_checker_pair rail_t rail_f req_v quiet quiet_b hit_b lost_n vdd vss
 
 * record each rail's rise
-* A rise node has no pulldown but its rail, so it keeps what any glitch took.
-* The precharge PMOS's own off current, many times the rail NMOS's at every
-* corner, holds it high.
+* A rise node is discharged by its rail alone, so it keeps what any glitch
+* took. Its keeper runs through a PMOS gated by the rail, which is nearly off
+* once the rail passes vdd/2, so a wrong rail only fights the keeper's tail.
 XMPRT rose_t quiet_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ refills about 3 fF while req and ack are low
-XMRT rose_t rail_t vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide, it conducts only about 7 uA/um at vdd/2 at ss and -40 C
+XMRT rose_t rail_t vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ 16 uA at vdd/2 at ss and -40 C, about 5 uA/fF on the rise node
+XMKRT rose_t rail_t keep_t vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeper off while the rail is high
+XMKUT keep_t up_t vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeper off once the rise is read
+XMUTP up_t rose_t vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ the one reader, skewed to trip after a small fall
+XMUTN up_t rose_t vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ the one reader
 XMPRF rose_f quiet_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ equal to XMPRT
-XMRF rose_f rail_f vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equal to XMRT
+XMRF rose_f rail_f vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ equal to XMRT
+XMKRF rose_f rail_f keep_f vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ equal to XMKRT
+XMKUF keep_f up_f vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ equal to XMKUT
+XMUFP up_f rose_f vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ equal to XMUTP
+XMUFN up_f rose_f vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ equal to XMUTN
 
-* raise hit once both rise nodes are low
-* The twin stacks take the rise nodes in both orders, so either valid rail
-* charges exactly one inner node.
-XMHT1 hit_a rose_t vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small gate keeps the rise node light, l=0.25 leaks 1000 times less than 0.15 at 125 C
-XMHF1 hit rose_f hit_a vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ equal to XMHT1
-XMHF2 hit_b rose_f vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ equal to XMHT1
-XMHT2 hit rose_t hit_b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ equal to XMHT1
-XMDH hit quiet vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ empties hit while req and ack are low
-XMDHA hit_a quiet vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ inner node starts low, so its charge does not depend on the last word
-XMDHB hit_b quiet vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ equal to XMDHA
+* flag a pair at 11
+* Twin stacks take the two rises in both orders, and their inner nodes are
+* emptied between handshakes, so each word charges exactly one of them.
+XMHP1 hit_b up_t vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ restores hit_b between handshakes
+XMHP2 hit_b up_f vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ equal to XMHP1
+XMHT1 hit_b up_t hit_x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ twin stack, rise of t on top
+XMHF1 hit_x up_f vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ twin stack
+XMHF2 hit_b up_f hit_y vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ twin stack, rise of f on top
+XMHT2 hit_y up_t vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ twin stack
+XMDHX hit_x quiet vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ empties the inner node between handshakes
+XMDHY hit_y quiet vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ equal to XMDHX
 
-* arm once either rise node is low
-* armed drops at req fall, before either rail can return to the spacer. The
-* two inverters hold it back until a clean rising rail has shut its PMOS below.
-XMAP1 arm_p req_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ OAI21 pull-up into one inverter
-XMAP2 arm rose_t arm_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ small gate keeps the rise node light
-XMAP3 arm rose_f arm_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ equal to XMAP2
-XMAN1 arm req_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ ends arming at req fall
-XMAN2 arm rose_t arm_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds arm low until a rail rises
-XMAN3 arm_n rose_f vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ equal to XMAN2
-XMAIP arm_b arm vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ delay stage
-XMAIN arm_b arm vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ delay stage
-XMADP armed arm_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62 $ sources both fall PMOS and charges one fall node
-XMADN armed arm_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ drops armed within 50 ps of req fall
+* arm the pair once either rail has risen, until req falls
+* arm_b is an OAI21 of the two rises and req. Its series pull-ups are twins,
+* which every handshake reopens, so neither keeps charge.
+XMAN1 arm_b up_t arm_x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ arms within one gate of the rise node
+XMAN2 arm_b up_f arm_x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ equal to XMAN1
+XMAN3 arm_x req_v vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.10 ps=3.10 $ foot on req, already on when a rail rises
+XMAP1 arm_b req_v vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ disarms within 50 ps of req fall, well before the spacer
+XMAT1 arm_y up_t vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds arm_b high until a rail rises
+XMAF1 arm_b up_f arm_y vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ twin of XMAT2
+XMAF2 arm_z up_f vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ twin of XMAT1
+XMAT2 arm_b up_t arm_z vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ twin of XMAF1
 
-* raise a fall node while its rail is low and armed
-* Each is a ratioed inverter of its rail powered from armed. The rail NMOS
-* holds a valid rail's fall node low against the always-on PMOS, and lets it go
-* as soon as the rail dips below about 0.6 vdd, where a PMOS gated by the rail
-* would still be near off at ss and -40 C.
-XMFTP fell_t vss armed vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ about 0.2 mA, lifts the fall node past Vtn within 10 ps of a dip
-XMFTN fell_t rail_t vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about five times the PMOS at a full rail, so the node sits near 0.2 V
-XMFFP fell_f vss armed vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ equal to XMFTP
-XMFFN fell_f rail_f vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equal to XMFTN
-XMDFT fell_t quiet vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ empties the fall node while req and ack are low
-XMDFF fell_f quiet vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ equal to XMDFT
+* sense both rails low while armed
+* A ratioed NOR of the two rails. One bias PMOS sets its current whichever
+* rail is high, and arm_b switches it, so no node charges after arming and
+* the current flows only while the pair is armed.
+XMBL low arm_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 100 uA at ss and -40 C, so the rail trips near 0.7 vdd
+XMLT low rail_t vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds low below a threshold at a full rail
+XMLF low rail_f vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to XMLT
+XMHL low arm_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ drives low to vss while disarmed
 
-* discharge lost_n once both fall nodes are high
-* The twin stacks take the fall nodes in both orders and their inner nodes
-* start high, so either valid rail discharges exactly one inner node and
-* lost_n shares no charge.
-XMPN lost_n quiet_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ refills about 3 fF while req and ack are low
-XMPNA lost_a quiet_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ inner node starts high
-XMPNB lost_b quiet_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ equal to XMPNA
-XMNT1 lost_n fell_t lost_a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ small gate keeps the fall node light
-XMNF1 lost_a fell_f vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ equal to XMNT1
-XMNF2 lost_n fell_f lost_b vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ equal to XMNT1
-XMNT2 lost_b fell_t vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ equal to XMNT1
-XMLHP lost_hit lost_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.10 ps=3.10 $ strong pull-up raises the threshold, so a small drop of lost_n flags
-XMLHN lost_hit lost_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ one flag gate
-XMKL lost_n lost_hit vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, holds lost_n against a valid pair's stack leakage through a 200 ns hold at 125 C
+* hold a lost rail until req and ack are both low
+XMPL lost_n quiet_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ refills about 3 fF while req and ack are low
+XMNL lost_n low vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ small gate keeps low light
+XMILP lost lost_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ keeper drive, skewed so a small drop lets go
+XMILN lost lost_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeper drive
+XMKL lost_n lost vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, holds lost_n through a 200 ns hold at 125 C
 
 .ends amiplan_checker_pair
 
@@ -69,37 +65,42 @@ XMKL lost_n lost_hit vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 ad=0.12 as=0.1
 
 * bring req into the vdd domain
 * The NMOS is twice the PMOS width, so a 1.62 V req still reads high on a 1.98 V vdd.
-XMRBP req_b req vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ three OAI21 gates and one inverter
+XMRBP req_b req vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ drives one inverter
 XMRBN req_b req vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ low threshold for a vlogic below vdd
-XMRVP req_v req_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ one NOR2 input
-XMRVN req_v req_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ one NOR2 input
+XMRVP req_v req_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ three arming gates and one NOR2 input
+XMRVN req_v req_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ three arming gates and one NOR2 input
 
 * mark the quiet time between handshakes
-XMQP1 quiet_p req_v vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ NOR2 pull-up into fifteen predischarge gates
-XMQP2 quiet ack quiet_p vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ NOR2 pull-up into fifteen predischarge gates
-XMQN1 quiet req_v vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ ends the predischarge at req rise
+XMQP1 quiet_p req_v vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ NOR2 pull-up into six predischarge gates
+XMQP2 quiet ack quiet_p vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ NOR2 pull-up into six predischarge gates
+XMQN1 quiet req_v vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ ends the precharge at req rise
 XMQN2 quiet ack vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ ack only rises while req is already high
-XMQBP quiet_b quiet vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ fifteen precharge gates
-XMQBN quiet_b quiet vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ fifteen precharge gates
+XMQBP quiet_b quiet vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ nine precharge gates
+XMQBN quiet_b quiet vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ nine precharge gates
 
 * watch each output pair
-Xs s_t s_f req_b quiet quiet_b hit_s lost_hit_s vdd vss amiplan_checker_pair
-Xd d_t d_f req_b quiet quiet_b hit_d lost_hit_d vdd vss amiplan_checker_pair
-Xp p_t p_f req_b quiet quiet_b hit_p lost_hit_p vdd vss amiplan_checker_pair
+Xs s_t s_f req_v quiet quiet_b hit_b_s lost_n_s vdd vss amiplan_checker_pair
+Xd d_t d_f req_v quiet quiet_b hit_b_d lost_n_d vdd vss amiplan_checker_pair
+Xp p_t p_f req_v quiet quiet_b hit_b_p lost_n_p vdd vss amiplan_checker_pair
 
-* drive flag_n low on any detector
-* The six series PMOS only restore flag_n between handshakes.
-XMF1 flag_1 hit_s vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ NOR6 pull-up, back above vlogic/2 well before the next req
-XMF2 flag_2 hit_d flag_1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ equal to XMF1
-XMF3 flag_3 hit_p flag_2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ equal to XMF1
-XMF4 flag_4 lost_hit_s flag_3 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ equal to XMF1
-XMF5 flag_5 lost_hit_d flag_4 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ equal to XMF1
-XMF6 flag_n lost_hit_p flag_5 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ equal to XMF1
-XMF7 flag_n hit_s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ beats the series pull-up many times over
-XMF8 flag_n hit_d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ equal to XMF7
-XMF9 flag_n hit_p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ equal to XMF7
-XMF10 flag_n lost_hit_s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ equal to XMF7
-XMF11 flag_n lost_hit_d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ equal to XMF7
-XMF12 flag_n lost_hit_p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ equal to XMF7
+* merge the pairs
+* The series devices of the NAND3 and NOR2 gates only restore flag_n between
+* handshakes, and every clean handshake leaves their inner nodes the same.
+XMGHP1 hit_any hit_b_s vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NAND3 of the three pair flags
+XMGHP2 hit_any hit_b_d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ equal to XMGHP1
+XMGHP3 hit_any hit_b_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ equal to XMGHP1
+XMGHN1 hit_any hit_b_s hit_m1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ restore only
+XMGHN2 hit_m1 hit_b_d hit_m2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ restore only
+XMGHN3 hit_m2 hit_b_p vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ restore only
+XMGLP1 lost_any lost_n_s vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NAND3 of the three lost flags
+XMGLP2 lost_any lost_n_d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ equal to XMGLP1
+XMGLP3 lost_any lost_n_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ equal to XMGLP1
+XMGLN1 lost_any lost_n_s lost_m1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ restore only
+XMGLN2 lost_m1 lost_n_d lost_m2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ restore only
+XMGLN3 lost_m2 lost_n_p vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ restore only
+XMFP1 flag_m hit_any vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ NOR2 pull-up, back above vlogic/2 well before the next req
+XMFP2 flag_n lost_any flag_m vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ equal to XMFP1
+XMFN1 flag_n hit_any vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ pulls flag_n low on any pair at 11
+XMFN2 flag_n lost_any vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ pulls flag_n low on any lost rail
 
 .ends amiplan_checker
