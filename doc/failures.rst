@@ -331,6 +331,46 @@ Result
    ff_hot and 427 ps at ss_cold. alarm_coverage stays pending with these
    three attempts of the checker.
 
+Second checker sized from the misses at ss_cold
+-----------------------------------------------
+
+The first checker's misses fall in three groups. Before the second design
+was drawn, each group was worked out on paper at ss and -40 C with 1.62 V,
+from the kit's device currents per um (drain current of a single device in a
+DC sweep at L = 0.15 um).
+
+Valid rail pulled down
+   An NMOS of 1 um carries 112 uA at 0.7 vdd and 76 uA at 0.65 vdd, and a
+   fully-on PMOS of 1 um about 100 uA. A sense node biased by that PMOS
+   against the rail's 1 um NMOS therefore lets go at about 0.68 vdd (1.1 V),
+   against about 0.6 vdd for the first design. Its node carries only the
+   0.84 um lost-stack gate and three drains, about 2.5 fF, so 60 to 100 uA
+   lifts it past the lost stack's threshold (about 0.6 V) in about 15 ps. A
+   dip 10 ps past vdd/2 keeps the rail under 0.68 vdd for about 30 ps at
+   ss_cold's rail slope, which is about twice that time.
+
+Dip inside the blind interval
+   The lost stack is armed once the rise node has fallen, its one reader
+   has switched and the OAI21 has pulled arm_b low, three nodes of 2 to 5 fF
+   in place of the first design's six stages. The bias PMOS then lifts the
+   sense node within about 15 ps. The estimate is about 100 ps from the
+   rail's crossing at ss_cold, inside the 150 ps that the design needs.
+
+Wrong rail rising before the valid rail
+   A rail held at 0.55 vdd (0.89 V) gives the rise node's 2.5 um NMOS about
+   20 uA/um, so a glitch of 45 ps past vdd/2 removes about 1.2 fC. The rise
+   node is about 3.3 fF (a 100 uA sink into it in a scratch deck of one
+   pair), so it falls by about 0.5 V, to about 1.0 V, while its reader
+   switches at 0.78 V (DC sweep of the P 0.84 / N 0.42 inverter). Such a
+   glitch needs a node under about 1.5 fF, or a rail that reaches about
+   1.05 V. A scratch deck of one pair flags a 45 ps glitch that peaks at
+   1.07 V and misses one that peaks at 0.98 V. A smaller reader, a folded
+   rail NMOS and a weaker keeper brought the node to 0.83 V at a 0.89 V
+   peak, still above the reader's threshold, and a long keeper on the node
+   added its channel and made it worse. The second design keeps the 2.5 um
+   NMOS and the P 0.84 / N 0.42 reader, so a wrong rail that only just
+   passes vdd/2 at ss_cold is flagged only once it reaches about 1.05 V.
+
 Stale convergence message at the end of every stopped run
 ---------------------------------------------------------
 
