@@ -1,6 +1,6 @@
 * amiplan output checker
 
-.subckt amiplan_checker_pair rail_t rail_f req_v quiet quiet_b hit_b lost_n vdd vss
+.subckt amiplan_checker_pair rail_t rail_f req_v quiet_b hit_b lost_n vdd vss
 
 * record each rail's rise
 * A rise node is discharged by its rail alone, so it keeps what any glitch
@@ -21,15 +21,18 @@ XMUFN up_f rose_f vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 
 
 * flag a pair at 11
 * Twin stacks take the two rises in both orders, and their inner nodes are
-* emptied between handshakes, so each word charges exactly one of them.
+* filled between handshakes, so each word empties exactly one of them. They
+* are filled from vdd, not emptied to vss, because a valid rise is still read
+* for a while after the precharge starts at ss and -40 C, and an emptied inner
+* node then pulled hit_b low through the stack's top device.
 XMHP1 hit_b up_t vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ restores hit_b between handshakes
 XMHP2 hit_b up_f vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ equal to XMHP1
 XMHT1 hit_b up_t hit_x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ twin stack, rise of t on top
 XMHF1 hit_x up_f vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ twin stack
 XMHF2 hit_b up_f hit_y vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ twin stack, rise of f on top
 XMHT2 hit_y up_t vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ twin stack
-XMDHX hit_x quiet vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ empties the inner node between handshakes
-XMDHY hit_y quiet vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ equal to XMDHX
+XMFHX hit_x quiet_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ fills the inner node between handshakes
+XMFHY hit_y quiet_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ equal to XMFHX
 
 * arm the pair once either rail has risen, until req falls
 * arm_b is an OAI21 of the two rises and req. Its series pull-ups are twins,
@@ -71,17 +74,17 @@ XMRVP req_v req_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 
 XMRVN req_v req_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ three arming gates and one NOR2 input
 
 * mark the quiet time between handshakes
-XMQP1 quiet_p req_v vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ NOR2 pull-up into six predischarge gates
-XMQP2 quiet ack quiet_p vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ NOR2 pull-up into six predischarge gates
+XMQP1 quiet_p req_v vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ NOR2 pull-up, drives the quiet_b inverter
+XMQP2 quiet ack quiet_p vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ NOR2 pull-up, drives the quiet_b inverter
 XMQN1 quiet req_v vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ ends the precharge at req rise
 XMQN2 quiet ack vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ ack only rises while req is already high
-XMQBP quiet_b quiet vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ nine precharge gates
-XMQBN quiet_b quiet vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ nine precharge gates
+XMQBP quiet_b quiet vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ fifteen precharge gates
+XMQBN quiet_b quiet vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ fifteen precharge gates
 
 * watch each output pair
-Xs s_t s_f req_v quiet quiet_b hit_b_s lost_n_s vdd vss amiplan_checker_pair
-Xd d_t d_f req_v quiet quiet_b hit_b_d lost_n_d vdd vss amiplan_checker_pair
-Xp p_t p_f req_v quiet quiet_b hit_b_p lost_n_p vdd vss amiplan_checker_pair
+Xs s_t s_f req_v quiet_b hit_b_s lost_n_s vdd vss amiplan_checker_pair
+Xd d_t d_f req_v quiet_b hit_b_d lost_n_d vdd vss amiplan_checker_pair
+Xp p_t p_f req_v quiet_b hit_b_p lost_n_p vdd vss amiplan_checker_pair
 
 * merge the pairs
 * The series devices of the NAND3 and NOR2 gates only restore flag_n between

@@ -371,6 +371,28 @@ Wrong rail rising before the valid rail
    NMOS and the P 0.84 / N 0.42 reader, so a wrong rail that only just
    passes vdd/2 at ss_cold is flagged only once it reaches about 1.05 V.
 
+False flag at every precharge at the cold corners
+-------------------------------------------------
+
+Symptom
+   With the second checker's first cut, the timing bench gave no figure at
+   ss_cold or sf_cold. flag_n fell below vlogic/2 about 0.4 ns after every
+   ack fall, eight false flags a run, and the vectors bench counted eight
+   errors at both corners. tt, ff_hot and fs_hot were clean.
+
+Cause
+   The inner nodes of the twin hit stacks were emptied to vss by an NMOS on
+   quiet. At the start of the precharge the valid rail's reader still holds
+   its output high for about 150 ps at ss and -40 C, while its rise node is
+   refilled, so the stack's top device joined hit_b to the emptied inner node
+   and the predischarge device pulled hit_b to about 0.4 V. The merge gate
+   read that as a pair at 11.
+
+Fix
+   The inner nodes are filled from vdd by a PMOS on quiet_b instead. A valid
+   rise then empties exactly one inner node in every handshake, as before,
+   and at the start of the precharge the stack only joins two high nodes.
+
 Stale convergence message at the end of every stopped run
 ---------------------------------------------------------
 
