@@ -9,14 +9,18 @@ CORNERS := tt ss_cold ff_hot sf_cold fs_hot
 QUICK := vectors timing startup
 SWEEPS := build/sweeps
 
-.PHONY: all build layout alarm stimulus typical $(CORNERS) crossings mismatch logic flow test check clean
+.PHONY: all build layout alarm probe stimulus typical $(CORNERS) crossings mismatch logic flow test check clean
 
 all: build
 
-build: layout alarm
+build: layout alarm probe
 
 layout:
 	$(PYTHON_EXE) layout/and_plane.py build/gds/amiplan_and_plane.gds
+
+# write the charge bench's copy of the array top, the checker's vdd on a port of its own
+probe:
+	$(PYTHON) scripts/charge_probe.py cells/amiplan.spice --out build/charge/amiplan_probe.spice
 
 # synthesise the alarm block and write it as kit cells
 alarm:

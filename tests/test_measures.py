@@ -163,6 +163,23 @@ def test_charge_known_answer():
     # 5 and 15 fC in precharge, 15 and 25 fC in evaluate, on vlogic at 1.62 V
     assert figures["alarm_energy_pj"] == pytest.approx(1.62 * 30e-3, rel=1e-6)
     assert figures["peak_spread_pct"] == pytest.approx(100 * 20 / 110, rel=1e-6)
+    assert figures["peak_eval_spread_pct"] == pytest.approx(100 * 20 / 110, rel=1e-6)
+    assert figures["peak_precharge_spread_pct"] == pytest.approx(0, abs=1e-6)
+    # vectors 2 and 3 each evaluate once, with peaks 100 and 120 uA about a mean of 110
+    assert figures["trace_dev_pct"] == pytest.approx(100 * 10 / 110, rel=1e-6)
+    # the low-pass probe carries the same pulses
+    assert figures["peak_lp_spread_pct"] == pytest.approx(100 * 20 / 110, rel=1e-6)
+    assert figures["trace_dev_lp_pct"] == pytest.approx(100 * 10 / 110, rel=1e-6)
+    assert figures["peaks_eval_bounded"] == 0 and figures["peaks_precharge_bounded"] == 0
+    # the record's points lie 10 ps apart or more around each peak
+    assert figures["peak_eval_step_ps"] > 10 and figures["peak_precharge_step_ps"] > 10
+    # the checker draws 5 uA through 4 ns windows in evaluate and 6 ns in precharge
+    assert figures["checker_eval_charge_fc"] == pytest.approx(20, rel=1e-6)
+    assert figures["checker_precharge_charge_fc"] == pytest.approx(30, rel=1e-6)
+    assert figures["checker_eval_spread_pct"] == pytest.approx(0, abs=1e-6)
+    assert figures["checker_eval_share_pct"] == pytest.approx(100 * 20 / 55, rel=1e-6)
+    assert figures["checker_precharge_share_pct"] == pytest.approx(100 * 30 / 40, rel=1e-6)
+    assert figures["checker_energy_share_pct"] == pytest.approx(100 * 50 / 95, rel=1e-6)
 
 
 @pytest.mark.parametrize("record, message", [
@@ -182,8 +199,8 @@ def test_charge_refuses_a_false_flag(monkeypatch, capsys, record, message):
 
 
 def test_charge_fails_without_the_alarm_supply_or_flag_n():
-    print("charge test: records without valarm, vlogic_src or flag_n")
-    for name in ("v(valarm)", "v(vlogic_src)", "v(flag_n)"):
+    print("charge test: records without valarm, vlogic_src, flag_n, the low-pass, the checker or the bound")
+    for name in ("v(valarm)", "v(vlogic_src)", "v(flag_n)", "v(ilp)", "i(vchk)", "v(bound)"):
         waves = read_wrdata(case("charge_known.dat"))
         del waves[name]
         with pytest.raises(MeasureError, match=re.escape(name)):

@@ -163,6 +163,10 @@ def charge_record(path, flag_n=flag(), alarm=ramp([])):
     signals["v(valarm)"] = [(0.0, VLOGIC)]
     signals["v(flag_n)"] = flag_n
     signals["v(alarm)"] = alarm
+    # the low-pass probe at 1 V a mA, the checker's own 5 uA, and no step bound
+    signals["v(ilp)"] = [(0.0, 0.0)]
+    signals["i(vchk)"] = [(0.0, 5e-6)]
+    signals["v(bound)"] = [(0.0, 0.0)]
     # evaluate peaks 100, 100, 100, 100, 120 uA; precharge peaks all 80 uA
     # The alarm block draws 200 uA peaks outside the measured windows, and in
     # them 30 and 50 uA in evaluate, 10 and 30 uA in precharge (30 fC a pair).
@@ -178,6 +182,7 @@ def charge_record(path, flag_n=flag(), alarm=ramp([])):
         for start, height in ((base + 0.5, peak), (base + 4.5, 80e-6)):
             signals["v(vdd)"] += [(start, VDD), (start + 0.5, VDD - 10 * height),
                                   (start + 1.0, VDD)]
+            signals["v(ilp)"] += [(start, 0.0), (start + 0.5, 1000 * height), (start + 1.0, 0.0)]
         for start, height in zip((base + 0.5, base + 5.5), alarm_peaks[index]):
             signals["v(valarm)"] += [(start, VLOGIC), (start + 0.5, VLOGIC - 10 * height),
                                      (start + 1.0, VLOGIC)]
