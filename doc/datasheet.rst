@@ -412,6 +412,53 @@ The model's charge error is the worst over the eight vectors and both
 phases. Its evaluate charge is within 0.3% of the array's at every corner,
 and its precharge charge is 1.0% to 2.3% high. No row holds the charge error.
 
+Charge and peak current
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The charge bench resolves the supply current in time around each peak. With
+the checker, each evaluate phase has a spike about 25 ps wide as the output
+rails rise and the checker's rise nodes switch, and the solver's own step
+sampled it at points 12 to 24 ps apart, which gave peak_spread_pct 10.51% at
+tt on commit 7e18890 (run folder /tmp/hcharge/b_tt). The deck now bounds the
+step only inside two windows a handshake, opened and closed by the rails, eval
+and hit_term through XSPICE bridges: in evaluate from any rail past 0.2 vdd to
+a rail of every pair past 0.8 vdd (about 75 ps at tt), and in precharge, whose
+peak is about 200 ps wide, from eval below 0.2 vdd to hit_term below 0.95 vdd
+(about 240 ps). Inside them a gated digital ring sets breakpoints, and the
+record's largest step within 10 ps of any peak is printed: 2.11 ps in
+evaluate (spike_step 2 ps) and 10.6 ps in precharge (precharge_step 10 ps),
+with all 64 peaks of each phase inside a window. On the resolved current
+peak_spread_pct is 0.404% at tt (evaluate 0.404%, precharge 0.224%); with
+both steps halved (``signoff sim signoff/amiplan.toml charge --corner tt
+--samples 0 --at spike_step=1e-12 --at precharge_step=5e-12``, largest steps
+1.07 and 5.2 ps) it is 0.237% (evaluate 0.237%, precharge 0.229%), a move of
+0.17 point. Both runs are on commit 786eade, in /tmp/hcharge/r3_tt and
+/tmp/hcharge/r3_tt_half. The other figures barely move with the bound: at tt
+energy_pj is 4.229 against 4.227, eval_spread_pct 0.148% against 0.202% and
+precharge_spread_pct 0.398% against 0.530%, so the unbounded record carried
+about 0.1 point of sampling noise in the charge spreads.
+
+Beside the row the bench prints the same peaks through a first-order 50 ps
+low-pass that the deck applies to the shunt current (peak_lp_spread_pct,
+0.216% at tt), and the per-vector mean-trace deviation (trace_dev_pct 1.15%,
+trace_dev_lp_pct 0.37% at tt). For the latter each phase window is sampled on
+a 1 ps grid from its start by linear interpolation of the record; evaluate
+windows belong to the vector they evaluate and precharge windows to the vector
+they precharge; each vector's eight windows are averaged point by point; the
+figure is the largest absolute difference, over both phases, the eight vectors
+and the window, between one vector's mean trace and the mean of all 64
+windows, divided by the mean peak of that phase.
+
+The checker's own charge comes from a 0 V source in its vdd pin. The deck
+instantiates amiplan_probe, a copy of the array top that ``make build``
+writes from cells/amiplan.spice (scripts/charge_probe.py) with the checker's
+vdd on one added port; every device and every other net is the array's. At
+tt the checker draws 530.1 fC in evaluate (46.1% of the phase) and 285.3 fC in
+precharge (23.8%), 1.468 pJ or 34.7% of the energy a handshake. Its spread
+over the 64 pairs is 1.9 fC in evaluate and 4.8 fC in precharge, 0.17% and
+0.40% of the array's phase charge, against the array's own 0.148% and 0.398%.
+At fs_hot the shares are 49.4%, 24.8% and 37.3% (2.141 pJ).
+
 Upsets
 ~~~~~~
 
