@@ -65,10 +65,11 @@ XMRL6 release rln vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 p
 Xrep hit_term vss vss vss vss vss vss vss eval rep vdd vss amiplan_or_column
 Xrepl rep ack vss vss vdd vdd repq sky130_fd_sc_hd__dlxtn_1
 * The alarm block loads each rail with the D pin of a dfstp_1, and the
-* checker with the gates of its rise and fall sensors.
+* checker with its rise-node NMOS, its sense NMOS and its keeper PMOS.
 Xrepf ack rep vdd vss vss vdd vdd repf sky130_fd_sc_hd__dfstp_1
-XMRCR vss rep vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the checker's rise sensor gate
-XMRCF vss rep vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the checker's fall sensor gate
+XMRCR vss rep vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ the checker's rise-node gate
+XMRCS vss rep vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the checker's sense gate
+XMRCK vdd rep vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ the checker's rise-node keeper gate
 
 * detect all three miss lines back high
 * Series NMOS put the NAND3 threshold high, above the interplane NAND's.

@@ -150,13 +150,15 @@ Checker and alarm block
        ack rise, so it shows by the following handshake's ack rise
    * - Pair at 11 (checker)
      - A rail that rises on the wrong side, whether it stays or recovers
-     - Each rail discharges its own precharged rise node. A PMOS twin stack
-       raises the pair's hit node once both rise nodes are low
+     - Each rail discharges its own precharged rise node, read by one
+       inverter. A twin NMOS stack pulls the pair's hit_b low once both
+       readers are high
    * - Rail lost (checker)
      - A valid rail that dips or falls while req is high
-     - Either rise node arms the pair after two inverter delays. Armed powers
-       a ratioed fall node for each rail, held low by a high rail, and an
-       NMOS twin stack discharges lost_n once both fall nodes are high
+     - Either reader pulls the pair's arm_b low through an OAI21 with a foot
+       on req. arm_b turns on one bias PMOS into a sense node that both
+       rails' NMOS hold low, so a dip of the valid rail lets the node rise
+       and discharge lost_n
    * - Event latch (alarm block)
      - Anything that pulled flag_n low
      - A set-dominant gate latch, armed at the first req rise after reset
@@ -164,12 +166,18 @@ Checker and alarm block
 
 The checker runs on vdd. Its nodes precharge only while req and ack are both
 low, and its stacks stop at req fall, so a flag raised at the end of a request
-holds flag_n low until ack falls. Every rail drives the same cells: its
-output latch, its capture flip-flop's D pin, and the checker's rise and fall
-sensor gates (2 um NMOS each). The replica column carries the same load.
-The checker misses dips of a valid rail shorter than about 60 ps past vdd/2
-at tt and dips inside its blind interval; the checker bench's figures are in
-the README.
+holds flag_n low until ack falls. No node is charged after arming, so the
+lost detector is blind only until the rise node and its reader have switched.
+The bias current flows only while its pair is armed, and one PMOS sets it
+whichever rail is high. Every rail drives the same cells: its output latch,
+its capture flip-flop's D pin, and 3.92 um of checker gate (its rise node's
+2.5 um NMOS, its sense node's 1 um NMOS and its rise-node keeper's 0.42 um
+PMOS). The replica column carries the same load.
+
+A wrong rail that only just passes vdd/2 sets its rise node only once it
+reaches about 1.05 V at ss_cold, and a valid rail pushed back down within
+about 50 ps of its first crossing is not flagged there
+(doc/failures.rst, "Second checker sized from the misses at ss_cold").
 
 Results
 -------
@@ -419,7 +427,8 @@ The charge bench resolves the supply current in time around each peak. With
 the checker, each evaluate phase has a spike about 25 ps wide as the output
 rails rise and the checker's rise nodes switch, and the solver's own step
 sampled it at points 12 to 24 ps apart, which gave peak_spread_pct 10.51% at
-tt on commit 7e18890 (run folder /tmp/hcharge/b_tt). The deck now bounds the
+tt on commit 7e18890 (``signoff sim signoff/amiplan.toml charge --corner tt
+--samples 0``). The deck now bounds the
 step only inside two windows a handshake, opened and closed by the rails, eval
 and hit_term through XSPICE bridges: in evaluate from any rail past 0.2 vdd to
 a rail of every pair past 0.8 vdd (about 75 ps at tt), and in precharge, whose
@@ -432,8 +441,9 @@ peak_spread_pct is 0.404% at tt (evaluate 0.404%, precharge 0.224%); with
 both steps halved (``signoff sim signoff/amiplan.toml charge --corner tt
 --samples 0 --at spike_step=1e-12 --at precharge_step=5e-12``, largest steps
 1.07 and 5.2 ps) it is 0.237% (evaluate 0.237%, precharge 0.229%), a move of
-0.17 point. Both runs are on commit 786eade, in /tmp/hcharge/r3_tt and
-/tmp/hcharge/r3_tt_half. The other figures barely move with the bound: at tt
+0.17 point. Both runs are ``signoff sim`` runs on commit 786eade, whose
+checker still emptied its hit-stack inner nodes (doc/failures.rst, "False
+flag at every precharge at the cold corners"). The other figures barely move with the bound: at tt
 energy_pj is 4.229 against 4.227, eval_spread_pct 0.148% against 0.202% and
 precharge_spread_pct 0.398% against 0.530%, so the unbounded record carried
 about 0.1 point of sampling noise in the charge spreads.
