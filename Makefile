@@ -9,7 +9,7 @@ CORNERS := tt ss_cold ff_hot sf_cold fs_hot
 QUICK := vectors timing startup
 SWEEPS := build/sweeps
 
-.PHONY: all build layout alarm stimulus typical $(CORNERS) crossings mismatch logic flow test check clean
+.PHONY: all build layout alarm stimulus typical $(CORNERS) crossings mismatch checker logic flow test check clean
 
 all: build
 
@@ -31,6 +31,7 @@ stimulus:
 	$(PYTHON) scripts/stimulus.py --out benches/stim/vectors.state
 	$(PYTHON) scripts/stimulus.py --pairs --out benches/stim/charge.state
 	$(PYTHON) scripts/stimulus.py --plane --out benches/stim/plane.source
+	$(PYTHON) scripts/measure_checker.py --write-stimulus
 
 typical: build
 	signoff sim $(CONFIG) vectors timing --corner tt --samples 0
@@ -52,6 +53,18 @@ crossings: build
 mismatch: build
 	signoff sim $(CONFIG) charge --corner tt --samples 30 --out $(SWEEPS)/mismatch
 	$(PYTHON) scripts/record_sweeps.py mismatch $(SWEEPS)
+
+# run the checker's whole glitch table at every corner and both supply crossings
+checker: build
+	for corner in $(CORNERS); do \
+		signoff sim signoff/checker.toml checker_sweep --corner $$corner --samples 0 -j 1 \
+			--out $(SWEEPS)/checker_$$corner || exit 1; \
+	done
+	signoff sim signoff/checker.toml checker_sweep --corner ss_cold --at vlogic=1.98 --samples 0 -j 1 \
+		--out $(SWEEPS)/checker_vdd_1v62_vlogic_1v98
+	signoff sim signoff/checker.toml checker_sweep --corner ss_cold --at vdd=1.98 --samples 0 -j 1 \
+		--out $(SWEEPS)/checker_vdd_1v98_vlogic_1v62
+	$(PYTHON) scripts/record_sweeps.py checker $(SWEEPS) --out doc/checker_sweep.rst
 
 # run the alarm's logic bench and its placed and routed timing
 logic: alarm

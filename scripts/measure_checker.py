@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Judge the checker bench from its record, or write the bench's stimulus."""
+"""Judge a checker deck from its record, or write the stimulus of the checker decks."""
 
 import argparse
 import os
@@ -12,10 +12,11 @@ from waves import MeasureError, crossings, read_wrdata, signal, supply_level  # 
 
 RAILS = ("s_t", "s_f", "d_t", "d_f", "p_t", "p_f")
 PAIRS = ("s", "d", "p")
-DECK = "benches/checker.sp"
+DECKS = {"short": "benches/checker.sp", "sweep": "benches/checker_sweep.sp"}
 RECORD = "checker.dat"
 BEGIN = "* stimulus begin"
 END = "* stimulus end"
+KINDS = ("clean", "pair", "lost", "shallow")
 MIN_WIDTH = 10e-12
 
 # slot schedule in ns from the slot's start, at the latches' D inputs
@@ -23,7 +24,9 @@ FIRST = 3.0
 SLOT = 5.0
 HOLD = 200.0
 REQ_RISE = 0.0
+EVAL_RISE = 0.5
 RAIL_RISE = 1.0
+ORDER_STEP = 0.1
 ACK_RISE = 1.9
 REQ_FALL = 2.2
 RAIL_FALL = 3.5
@@ -32,27 +35,43 @@ RESET_LOW = 4.1
 RESET_HIGH = 4.6
 LATCH_EDGE = 0.05
 
-# column edges in ns
-# A column falls through one pulldown in about 60 ps at tt, and no upset
-# moves it faster, so a glitch ramps over 50 ps each way.
-RISE_EDGE = 0.06
-FALL_EDGE = 0.1
-GLITCH_EDGE = 0.05
+# stimulus edges in ns
+TERM_EDGE = 0.04
+EVAL_EDGE = 0.03
+DIP_EDGE = 0.02
 SHALLOW_EDGE = 0.15
 SHALLOW_HOLD = 0.05
+RESTORE = 0.15
 GLITCH_AT = 1.5
 LOST_AT = 0.6
 
-PAIR_WIDTHS = tuple(round(0.0125 + 0.0025 * step, 4) for step in range(22)) + (0.08, 0.1, 0.2)
-SHORT_WIDTHS = (0.015, 0.03, 0.06, 0.2)
-LOST_WIDTHS = tuple(round(0.002 * step, 4) for step in range(16)) + (0.04, 0.06, 0.1, 0.2)
-SHORT_LOST_WIDTHS = (0.006, 0.012, 0.03, 0.2)
-BLIND_DELAYS = (0.0, 0.03, 0.06, 0.09, 0.12, 0.15, 0.18, 0.21, 0.25, 0.3, 0.4)
-BLIND_WIDTH = 0.05
-SHALLOW_LEVELS = (0.56, 0.58, 0.60, 0.61, 0.62, 0.63, 0.64, 0.66, 0.68, 0.70, 0.72, 0.74)
-END_OFFSETS = (0.1, 0.2, 0.3, 0.4, 0.5)
-END_WIDTH = 0.05
-STAY_OFFSETS = (-0.1, 0.1, 0.3)
+# rise-node probe in ns, and its rail level as a fraction of vdd
+PROBE_PRECHARGE = 2.6
+PROBE_RISES = {"t": 3.0, "f": 6.0}
+PROBE_HOLD = 2.0
+PROBE_EDGE = 0.05
+PROBE_LEVEL = 0.55
+
+# the sweep's glitch table
+PAIR_WIDTHS = (0.03, 0.04, 0.045, 0.05, 0.055, 0.06, 0.065, 0.07, 0.08, 0.1, 0.15, 0.2)
+PAIR_GAPS = (0.07, 0.1, 0.2)
+LOST_WIDTHS = (0.015, 0.0175, 0.02, 0.0225, 0.025, 0.0275, 0.03, 0.04, 0.06, 0.1, 0.2)
+COLUMN_WIDTHS = (0.07, 0.08, 0.09, 0.1, 0.11, 0.12, 0.14, 0.2, 0.3)
+SHALLOW_LEVELS = (0.7, 0.72, 0.74, 0.76, 0.78, 0.8, 0.85, 0.9)
+BLIND_OFFSETS = {"rail": (-0.05, -0.04, -0.03, -0.02, -0.01, 0.0, 0.01, 0.02, 0.04, 0.06, 0.08, 0.1, 0.13, 0.16, 0.2, 0.25, 0.3, 0.4),
+                 "column": (0.0, 0.01, 0.02, 0.03, 0.04, 0.05, 0.06, 0.08, 0.1, 0.13, 0.16, 0.2, 0.25, 0.3, 0.4)}
+BLIND_WIDTHS = {"rail": (0.025, 0.03), "column": (0.1, 0.14)}
+END_OFFSETS = (-0.05, 0.05, 0.15, 0.25, 0.35)
+END_GAP = 0.1
+END_WIDTH = 0.03
+END_PAIR_WIDTH = 0.06
+STAY_OFFSETS = (0.0, 0.2)
+
+# the short deck's glitches, one or two of each kind near 10 ps past vdd/2
+SHORT_PAIR_WIDTHS = (0.05, 0.065, 0.08)
+SHORT_LOST_WIDTHS = (0.0225, 0.025, 0.0275)
+SHORT_SHALLOW_LEVELS = (0.76, 0.8)
+SHORT_END_OFFSET = 0.2
 
 
 def word_rails(word):
@@ -64,95 +83,162 @@ def partner(rail):
     return rail[0] + ("_f" if rail.endswith("_t") else "_t")
 
 
-def build_cases():
-    """Return the case table, one handshake a case."""
-    cases = [dict(kind="clean", word=word) for word in range(8)]
-    cases.append(dict(kind="clean", word=5, hold=True))
+def sweep_cases():
+    """Return the whole glitch table, one handshake a case."""
+    cases = [dict(kind="clean", word=word, order="forward") for word in range(8)]
+    cases += [dict(kind="clean", word=word, order="reverse") for word in (2, 5)]
+    cases.append(dict(kind="clean", word=5, order="forward", hold=True))
 
-    # pair at 11, a wrong rail up while its partner is valid
+    # pair at 11, a wrong rail lifted, or its column discharged and precharged again
     for width in PAIR_WIDTHS:
-        cases.append(dict(kind="pair", word=6, rail="s_f", width=width))
+        cases.append(dict(kind="pair", word=6, rail="s_f", way="rail", width=width))
+    for gap in PAIR_GAPS:
+        cases.append(dict(kind="pair", word=6, rail="s_f", way="column", gap=gap))
     for pair, word in (("d", 3), ("p", 4)):
         valid = word_rails(word)[PAIRS.index(pair)]
-        for width in SHORT_WIDTHS:
-            cases.append(dict(kind="pair", word=word, rail=partner(valid), width=width))
+        for width in PAIR_WIDTHS[3:9:2]:
+            cases.append(dict(kind="pair", word=word, rail=partner(valid), way="rail", width=width))
 
     # a valid rail lost well after its rise
     for width in LOST_WIDTHS:
-        cases.append(dict(kind="lost", word=2, rail="d_t", delay=LOST_AT, width=width))
-    for rail, word in (("s_f", 2), ("p_t", 5)):
-        for width in SHORT_LOST_WIDTHS:
-            cases.append(dict(kind="lost", word=word, rail=rail, delay=LOST_AT, width=width))
-
-    # a valid rail lost early, into the blind interval
-    for delay in BLIND_DELAYS:
-        cases.append(dict(kind="lost", word=1, rail="p_t", delay=delay, width=BLIND_WIDTH, sweep=True))
+        cases.append(dict(kind="lost", word=2, rail="d_t", way="rail", delay=LOST_AT, width=width))
+    for width in COLUMN_WIDTHS:
+        cases.append(dict(kind="lost", word=2, rail="s_f", way="column", delay=LOST_AT, width=width))
+    for rail in ("p_t", "d_f"):
+        for width in LOST_WIDTHS[1:4]:
+            cases.append(dict(kind="lost", word=5, rail=rail, way="rail", delay=LOST_AT, width=width))
 
     # a valid rail that dips only just past vdd/2
     for level in SHALLOW_LEVELS:
-        cases.append(dict(kind="shallow", word=7, rail="s_t", level=level))
+        cases.append(dict(kind="shallow", word=7, rail="s_t", way="rail", delay=LOST_AT, level=level))
 
     # glitches that end around req fall, judged at the alarm
     for offset in END_OFFSETS:
-        cases.append(dict(kind="pair", word=0, rail="d_t", width=END_WIDTH, end=offset))
+        cases.append(dict(kind="pair", word=0, rail="d_t", way="rail", width=END_PAIR_WIDTH, end=offset))
+    for offset in END_OFFSETS[2:4]:
+        cases.append(dict(kind="pair", word=0, rail="d_t", way="column", gap=END_GAP, end=offset))
     for offset in END_OFFSETS:
-        cases.append(dict(kind="lost", word=0, rail="p_f", width=END_WIDTH, end=offset))
+        cases.append(dict(kind="lost", word=0, rail="p_f", way="rail", width=END_WIDTH, end=offset))
     for offset in STAY_OFFSETS:
-        cases.append(dict(kind="lost", word=4, rail="s_t", width=None, end=offset))
+        cases.append(dict(kind="lost", word=4, rail="s_t", way="column", end=offset, stay=True))
+
+    # a valid rail lost early, into the blind interval
+    for way, widths in BLIND_WIDTHS.items():
+        for width in widths:
+            for offset in BLIND_OFFSETS[way]:
+                cases.append(dict(kind="lost", word=1, rail="p_t", way=way, delay=offset, width=width,
+                                  sweep=True))
     return cases
 
 
-def glitch_shape(begin, width, high, low, edge):
-    """Return the corners of a column glitch from level high to low and back."""
-    return [(begin, high), (begin + edge, low), (begin + edge + width, low),
-            (begin + 2 * edge + width, high)]
+def short_cases():
+    """Return the short deck, the clean words and the shortest glitch of each kind."""
+    cases = [dict(kind="clean", word=2, order="forward"), dict(kind="clean", word=5, order="reverse", hold=True)]
+    cases.append(dict(kind="pair", word=0, rail="d_t", way="rail", width=END_PAIR_WIDTH, end=SHORT_END_OFFSET))
+    cases.append(dict(kind="lost", word=0, rail="p_f", way="rail", width=END_WIDTH, end=SHORT_END_OFFSET))
+    for width in SHORT_PAIR_WIDTHS:
+        cases.append(dict(kind="pair", word=6, rail="s_f", way="rail", width=width))
+    for width in SHORT_LOST_WIDTHS:
+        cases.append(dict(kind="lost", word=2, rail="d_t", way="rail", delay=LOST_AT, width=width))
+    for level in SHORT_SHALLOW_LEVELS:
+        cases.append(dict(kind="shallow", word=7, rail="s_t", way="rail", delay=LOST_AT, level=level))
+    return cases
 
 
-def column_points(case, start):
-    """Return the PWL corners (ns, fraction of vdd) of the six columns in one slot."""
-    hold = HOLD if case.get("hold") else 0.0
-    points = {rail: [] for rail in RAILS}
-    for rail in word_rails(case["word"]):
-        points[rail] += [(start + RAIL_RISE, 1.0), (start + RAIL_RISE + RISE_EDGE, 0.0),
-                         (start + RAIL_FALL + hold, 0.0), (start + RAIL_FALL + hold + FALL_EDGE, 1.0)]
-    kind = case["kind"]
-    if kind == "clean":
-        return points
+def build_cases(deck):
+    return sweep_cases() if deck == "sweep" else short_cases()
 
-    # shape the glitch on the target column
-    # A column is high while its rail is low, so a pair glitch pulls the wrong
-    # rail's column down and a dip pushes the valid rail's column up.
-    rail = case["rail"]
-    high, low = (1.0, 0.0) if kind == "pair" else (0.0, 1.0)
-    width = case.get("width")
+
+def group(case):
+    """Return the name of the glitch group that a case belongs to."""
+    name = case["kind"]
     if "end" in case:
-        finish = start + REQ_FALL + case["end"]
-        if width is None:
-            shape = [(finish, high), (finish + GLITCH_EDGE, low)]
+        name += " ending at req fall"
+    if case.get("sweep"):
+        name += f" blind sweep by {case['way']}"
+    return name
+
+
+def pulse(begin, width, edge, level=1.0):
+    """Return the corners of a pulse from 0 to level and back, width at level."""
+    return [(begin, 0.0), (begin + edge, level), (begin + edge + width, level), (begin + 2 * edge + width, 0.0)]
+
+
+def term_pulse(begin, length, low=0.0, high=1.0):
+    """Return a term pulse that starts falling length ns after it starts rising.
+
+    A pulse shorter than its edge only reaches part of the way, as a short
+    glitch on a real term would.
+    """
+    if length >= TERM_EDGE:
+        return [(begin, low), (begin + TERM_EDGE, high), (begin + length, high), (begin + length + TERM_EDGE, low)]
+    peak = low + (high - low) * length / TERM_EDGE
+    return [(begin, low), (begin + length, peak), (begin + 2 * length, low)]
+
+
+def slot_points(case, start):
+    """Return the PWL corners (ns, fraction of the supply) of every rail source in one slot."""
+    hold = HOLD if case.get("hold") else 0.0
+    fall = start + RAIL_FALL + hold
+    valid = word_rails(case["word"])
+    order = valid if case.get("order", "forward") == "forward" else valid[::-1]
+    rises = {rail: start + RAIL_RISE + ORDER_STEP * order.index(rail) for rail in valid}
+    term = {rail: [] for rail in RAILS}
+    evaluate = {rail: [(start + EVAL_RISE, 0.0), (start + EVAL_RISE + EVAL_EDGE, 1.0)] for rail in RAILS}
+    dip = {rail: [] for rail in RAILS}
+    lift = {rail: [] for rail in RAILS}
+    evaluate_fall = {rail: fall for rail in RAILS}
+    term_fall = {rail: fall for rail in RAILS}
+    term_glitch = {rail: [] for rail in RAILS}
+    kind, rail = case["kind"], case.get("rail")
+
+    # place the glitch on its rail
+    if kind == "pair" and case["way"] == "rail":
+        if "end" in case:
+            begin = start + REQ_FALL + case["end"] - case["width"] - 2 * DIP_EDGE
         else:
-            shape = glitch_shape(finish - width - 2 * GLITCH_EDGE, width, high, low, GLITCH_EDGE)
+            begin = start + GLITCH_AT
+        lift[rail] = pulse(begin, case["width"], DIP_EDGE)
     elif kind == "pair":
-        shape = glitch_shape(start + GLITCH_AT, width, high, low, GLITCH_EDGE)
+        begin = start + (REQ_FALL + case["end"] - case["gap"] if "end" in case else GLITCH_AT)
+        term_glitch[rail] = term_pulse(begin, case["gap"])
+        restore = begin + case["gap"]
+        evaluate[rail] += [(restore, 1.0), (restore + EVAL_EDGE, 0.0), (restore + RESTORE, 0.0),
+                           (restore + RESTORE + EVAL_EDGE, 1.0)]
+    elif kind == "lost" and case.get("stay"):
+        begin = start + REQ_FALL + case["end"]
+        term_fall[rail] = begin
+        evaluate_fall[rail] = begin
+    elif kind == "lost" and case["way"] == "column":
+        begin = rises[rail] + TERM_EDGE + case["delay"]
+        term_glitch[rail] = [(begin, 1.0), (begin + TERM_EDGE, 0.0), (begin + TERM_EDGE + case["width"], 0.0),
+                             (begin + 2 * TERM_EDGE + case["width"], 1.0)]
+        evaluate[rail] += [(begin, 1.0), (begin + EVAL_EDGE, 0.0), (begin + TERM_EDGE + case["width"], 0.0),
+                           (begin + TERM_EDGE + case["width"] + EVAL_EDGE, 1.0)]
     elif kind == "lost":
-        shape = glitch_shape(start + RAIL_RISE + RISE_EDGE + case["delay"], width, high, low, GLITCH_EDGE)
-    else:
-        begin = start + GLITCH_AT
-        shape = [(begin, 0.0), (begin + SHALLOW_EDGE, case["level"]),
-                 (begin + SHALLOW_EDGE + SHALLOW_HOLD, case["level"]),
-                 (begin + 2 * SHALLOW_EDGE + SHALLOW_HOLD, 0.0)]
-    if kind == "pair":
-        points[rail] += shape
-    elif kind == "lost" and width is None:
-        points[rail][2:] = shape
-    else:
-        points[rail][2:2] = shape
-    return points
+        if "end" in case:
+            begin = start + REQ_FALL + case["end"] - case["width"] - 2 * DIP_EDGE
+        else:
+            begin = rises[rail] + TERM_EDGE + case["delay"]
+        dip[rail] = pulse(begin, case["width"], DIP_EDGE)
+    elif kind == "shallow":
+        dip[rail] = pulse(rises[rail] + TERM_EDGE + case["delay"], SHALLOW_HOLD, SHALLOW_EDGE, case["level"])
+
+    # add each column's term and eval around the glitch
+    for name in RAILS:
+        if name in valid:
+            term[name] = [(rises[name], 0.0), (rises[name] + TERM_EDGE, 1.0)] + term_glitch[name]
+            term[name] += [(term_fall[name], 1.0), (term_fall[name] + TERM_EDGE, 0.0)]
+        else:
+            term[name] = term_glitch[name]
+        evaluate[name] += [(evaluate_fall[name], 1.0), (evaluate_fall[name] + EVAL_EDGE, 0.0)]
+    return term, evaluate, dip, lift
 
 
-def schedule():
+def schedule(cases):
     """Return each case with its slot start (ns), and the end of the run."""
     slots, start = [], FIRST
-    for case in build_cases():
+    for case in cases:
         slots.append((case, start))
         start += SLOT + (HOLD if case.get("hold") else 0.0)
     return slots, start
@@ -160,10 +246,17 @@ def schedule():
 
 def pwl(name, node, corners, scale):
     """Return a PWL source, its levels in units of the parameter scale."""
-    if corners[0][0] > 0:
-        corners = [(0.0, corners[0][1])] + corners
+    if not corners or corners[0][0] > 0:
+        corners = [(0.0, corners[0][1] if corners else 0.0)] + corners
+    kept = [corners[0]]
+    for time, level in corners[1:]:
+        if time < kept[-1][0]:
+            raise MeasureError(f"source {name}: corner at {time:.4f} ns comes before {kept[-1][0]:.4f} ns")
+        if time == kept[-1][0] and level == kept[-1][1]:
+            continue
+        kept.append((max(time, kept[-1][0] + 1e-4), level))
     items = []
-    for time, level in corners:
+    for time, level in kept:
         if level == 0:
             value = "0"
         elif level == 1:
@@ -181,18 +274,36 @@ def pwl(name, node, corners, scale):
     return "\n".join(lines)
 
 
-def stimulus():
-    """Return the stimulus block of the deck."""
-    slots, stop = schedule()
-    columns = {rail: [(0.0, 1.0)] for rail in RAILS}
+def probe_points():
+    """Return the corners of the rise-node probe's quiet, quiet_b and two rails."""
+    quiet = [(PROBE_PRECHARGE, 1.0), (PROBE_PRECHARGE + LATCH_EDGE, 0.0)]
+    quiet_b = [(PROBE_PRECHARGE, 0.0), (PROBE_PRECHARGE + LATCH_EDGE, 1.0)]
+    rails = {}
+    for side, rise in PROBE_RISES.items():
+        rails[side] = pulse(rise, PROBE_HOLD, PROBE_EDGE, PROBE_LEVEL)
+    return [(0.0, 1.0)] + quiet, [(0.0, 0.0)] + quiet_b, rails
+
+
+def stimulus(deck):
+    """Return the stimulus block of one deck."""
+    cases = build_cases(deck)
+    slots, stop = schedule(cases)
+    sources = {f"term_{rail}": [] for rail in RAILS}
+    sources.update({f"eval_{rail}": [] for rail in RAILS})
+    sources.update({f"dip_{rail}": [] for rail in RAILS})
+    lifts = {rail: [] for rail in RAILS}
     req, ack, reset = [], [], [(2.0, 0.0), (2.0 + LATCH_EDGE, 1.0)]
-    lines = [BEGIN, "* Written by python3 scripts/measure_checker.py --write-stimulus."]
+    lines = [BEGIN, f"* Written by python3 scripts/measure_checker.py --write-stimulus {deck}."]
     for index, (case, start) in enumerate(slots):
         hold = HOLD if case.get("hold") else 0.0
         fields = [f"{key} {value}" for key, value in case.items() if key != "kind"]
         lines.append(f"* case {index} {case['kind']} at {start:.1f} ns: {', '.join(fields)}")
-        for rail, corners in column_points(case, start).items():
-            columns[rail] += corners
+        term, evaluate, dip, lift = slot_points(case, start)
+        for rail in RAILS:
+            lifts[rail] += lift[rail]
+            sources[f"term_{rail}"] += term[rail]
+            sources[f"eval_{rail}"] += evaluate[rail]
+            sources[f"dip_{rail}"] += dip[rail]
         req += [(start + REQ_RISE, 0.0), (start + REQ_RISE + LATCH_EDGE, 1.0),
                 (start + REQ_FALL + hold, 1.0), (start + REQ_FALL + hold + LATCH_EDGE, 0.0)]
         ack += [(start + ACK_RISE, 1.0), (start + ACK_RISE + LATCH_EDGE, 0.0),
@@ -201,16 +312,28 @@ def stimulus():
                   (start + RESET_HIGH + hold, 0.0), (start + RESET_HIGH + hold + LATCH_EDGE, 1.0)]
     lines.append(pwl("dreq", "vdreq", req, "vlogic"))
     lines.append(pwl("drst_n", "vdrst_n", reset, "vlogic"))
-    lines.append(pwl("dack", "ack_in", ack, "vdd"))
-    for rail in RAILS:
-        lines.append(pwl(f"col_{rail}", f"col_{rail}", columns[rail], "vdd"))
+    lines.append(pwl("dack", "ack_in", [(0.0, 1.0)] + ack, "vdd"))
+    for name, corners in sources.items():
+        lines.append(pwl(name, name, corners, "vdd"))
+    for rail, corners in lifts.items():
+        lines.append(pwl(f"lift_b_{rail}", f"lift_b_{rail}", [(time, 1.0 - level) for time, level in corners]
+                         or [(0.0, 1.0)], "vdd"))
+    if deck == "sweep":
+        quiet, quiet_b, rails = probe_points()
+        lines.append(f"* probe level {PROBE_LEVEL}, rail t at {PROBE_RISES['t']} ns, rail f at "
+                     f"{PROBE_RISES['f']} ns")
+        lines.append(pwl("probe_quiet", "probe_quiet", quiet, "vdd"))
+        lines.append(pwl("probe_quiet_b", "probe_quiet_b", quiet_b, "vdd"))
+        for side, corners in rails.items():
+            lines.append(pwl(f"probe_rail_{side}", f"probe_rail_{side}", corners, "vdd"))
     lines.append(f".tran 10p {stop:.1f}n 0 1n uic")
     lines.append(END)
     return "\n".join(lines) + "\n"
 
 
-def write_stimulus(path):
-    """Replace the stimulus block of the deck."""
+def write_stimulus(deck):
+    """Replace the stimulus block of one deck."""
+    path = DECKS[deck]
     with open(path) as handle:
         text = handle.read()
     head, found, rest = text.partition(BEGIN + "\n")
@@ -219,8 +342,9 @@ def write_stimulus(path):
     _, found, tail = rest.partition(END + "\n")
     if not found:
         raise MeasureError(f"{path}: no '{END}' line")
+    block = stimulus(deck)
     with open(path, "w") as handle:
-        handle.write(head + stimulus() + tail)
+        handle.write(head + block + tail)
 
 
 def parse_value(text):
@@ -255,7 +379,7 @@ def read_cases(path):
                 for field in fields.split(", "):
                     key, _, value = field.partition(" ")
                     case[key] = parse_value(value)
-                if case["kind"] not in ("clean", "pair", "lost", "shallow") or "word" not in case:
+                if case["kind"] not in KINDS or "word" not in case:
                     raise MeasureError(f"{path}: garbled case line: {line.strip()}")
                 if case["kind"] != "clean" and case.get("rail") not in RAILS:
                     raise MeasureError(f"{path}: case {words[0]} names no rail")
@@ -267,6 +391,21 @@ def read_cases(path):
     if not cases:
         raise MeasureError(f"{path}: no case lines")
     return cases
+
+
+def read_probe(path):
+    """Return the probe's level and rise times (ns) from the deck, or None without a probe."""
+    try:
+        with open(path) as handle:
+            for line in handle:
+                if line.startswith("* probe level "):
+                    words = line.split()
+                    return float(words[3].rstrip(",")), {"t": float(words[7]), "f": float(words[12])}
+    except OSError as error:
+        raise MeasureError(f"can't read {path}: {error}") from error
+    except (IndexError, ValueError) as error:
+        raise MeasureError(f"{path}: garbled probe line: {error}") from error
+    return None
 
 
 def edges(time, values, level, start, stop):
@@ -333,6 +472,8 @@ def judge_case(index, case, edge, time, waves, vdd, vlogic):
         if rail in valid:
             rises, _ = edges(time, values, vdd / 2, start, stop)
             if not len(rises):
+                if rail == target and case.get("stay"):
+                    continue
                 raise MeasureError(f"case {index}: valid rail {rail} did not rise while req was high")
             clean_high_from = float(rises[0])
         stretches = excursions(time, values, vdd / 2, start, stop, clean_high_from)
@@ -377,29 +518,35 @@ def judge_case(index, case, edge, time, waves, vdd, vlogic):
     return row
 
 
-def measure(waves, cases):
-    """Return the rows of every case and the figures of the record."""
+def rise_node(time, waves, vdd, level, rises):
+    """Return the time (s) from each probe rail's vdd/2 crossing to its rise node at the reader's threshold."""
+    threshold = signal(waves, "v(probe_threshold)")
+    found = {}
+    for side, rise in rises.items():
+        rail = signal(waves, f"v(probe_rail_{side})")
+        node = signal(waves, f"v(xprobe.rose_{side})")
+        begin = rise * 1e-9
+        window = begin + PROBE_HOLD * 1e-9
+        cross, _ = edges(time, rail, vdd / 2, begin, window)
+        if not len(cross):
+            raise MeasureError(f"probe rail {side} did not pass vdd/2")
+        inside = (time >= cross[0]) & (time <= window)
+        below = np.nonzero(inside & (node < threshold))[0]
+        found[side] = float(time[below[0]] - cross[0]) if len(below) else None
+    return found
+
+
+def measure(waves, cases, probe=None):
+    """Return the rows of every case, the figures, the faults that count as errors and the sweep's notes."""
     time = signal(waves, "time")
     vdd = supply_level(waves)
     vlogic = supply_level(waves, "v(vlogic_src)")
     edge_list = handshakes(time, waves, vdd, vlogic, len(cases))
     rows = [judge_case(index, case, edge, time, waves, vdd, vlogic)
             for index, (case, edge) in enumerate(zip(cases, edge_list))]
+    faults, notes = [], []
 
-    # find the blind interval from the delay sweep
-    sweep = sorted((row for row in rows if row["case"].get("sweep") and row["width"] >= MIN_WIDTH),
-                   key=lambda row: row["delay"])
-    if len(sweep) < 2:
-        raise MeasureError(f"only {len(sweep)} dips of the delay sweep passed vdd/2 for 10 ps")
-    blind = None
-    for row in reversed(sweep):
-        if not row["flagged"]:
-            break
-        blind = row["delay"]
-    if blind is None:
-        blind = sweep[-1]["delay"]
-
-    # count the errors
+    # count the errors of the table
     for row in rows:
         case = row["case"]
         if case["kind"] == "clean":
@@ -408,22 +555,70 @@ def measure(waves, cases):
             continue
         if row["width"] < MIN_WIDTH:
             continue
+        if case.get("sweep"):
+            row["blind"] = not row["flagged"]
+            continue
         if "end" in case and not row["alarm"]:
             row["errors"].append("the alarm did not rise")
-        if row["flagged"]:
-            continue
-        if row["delay"] is not None and row["delay"] < blind:
-            row["blind"] = True
-        else:
+        if not row["flagged"]:
             row["errors"].append("not flagged")
 
-    figures = dict(errors=sum(len(row["errors"]) for row in rows), blind_ps=blind * 1e12)
+    # require a judged glitch in every group
+    for name in dict.fromkeys(group(row["case"]) for row in rows if row["case"]["kind"] != "clean"):
+        if not any(group(row["case"]) == name and row["width"] >= MIN_WIDTH for row in rows):
+            faults.append(f"no {name} glitch spent 10 ps past vdd/2, so the group was not judged")
+
+    figures = {}
     for kind in ("pair", "lost", "shallow"):
         widths = [row["width"] for row in rows if row["case"]["kind"] == kind and row["flagged"]
-                  and row["width"] > 0]
+                  and row["width"] >= MIN_WIDTH and not row["case"].get("sweep")]
         if widths:
             figures[f"narrowest_{kind}_ps"] = min(widths) * 1e12
-    return rows, figures
+
+    # find the blind interval from the delay sweep
+    sweep = [row for row in rows if row["case"].get("sweep") and row["width"] >= MIN_WIDTH]
+
+    # Each series of dips of one stimulus width bounds the interval only if a
+    # later dip of it flags, so a series missed at every delay is reported and
+    # left out, and its misses stand as errors in the table's lost rails.
+    if any(row["case"].get("sweep") for row in rows):
+        for way in ("rail", "column"):
+            bounds = []
+            for width in sorted({row["case"]["width"] for row in sweep if row["case"]["way"] == way}):
+                dips = sorted((row for row in sweep if row["case"]["way"] == way and row["case"]["width"] == width),
+                              key=lambda row: row["delay"])
+                missed = [row["delay"] for row in dips if row["blind"]]
+                if missed and max(missed) >= dips[-1]["delay"]:
+                    notes.append(f"the {way} sweep's dips of width {width:g} ns ({dips[-1]['width'] * 1e12:.1f} ps "
+                                 f"past vdd/2) are missed up to {dips[-1]['delay'] * 1e12:.1f} ps after the rise")
+                    continue
+                if dips[0]["delay"] > 20e-12:
+                    notes.append(f"the {way} sweep's dips of width {width:g} ns start "
+                                 f"{dips[0]['delay'] * 1e12:.1f} ps after the rise at the earliest")
+                bounds.append(max(missed) if missed else 0.0)
+            if bounds:
+                figures[f"blind_{way}_ps"] = max(bounds) * 1e12
+        ways = [figures[name] for name in ("blind_rail_ps", "blind_column_ps") if name in figures]
+        if ways:
+            figures["blind_ps"] = max(ways)
+        else:
+            faults.append("no series of the delay sweep flags at its latest delay, so the blind interval is not bounded")
+
+    # time the rise node
+    if probe is not None:
+        level, rises = probe
+        found = rise_node(time, waves, vdd, level, rises)
+        for side, value in found.items():
+            if value is None:
+                faults.append(f"rose_{side} did not pass its reader's threshold with its rail at "
+                              f"{level:g} vdd for {PROBE_HOLD:g} ns")
+            else:
+                figures[f"rise_node_{side}_ps"] = value * 1e12
+        if all(value is not None for value in found.values()):
+            figures["rise_node_ps"] = max(found.values()) * 1e12
+
+    figures = dict(errors=sum(len(row["errors"]) for row in rows) + len(faults), **figures)
+    return rows, figures, faults, notes
 
 
 def describe(row):
@@ -432,12 +627,16 @@ def describe(row):
     text = f"case {row['index']} {case['kind']}"
     if case.get("rail"):
         text += f" {case['rail']}"
+    if case.get("way"):
+        text += f" by {case['way']}"
     if row["width"] > 0:
         text += f" {row['width'] * 1e12:.1f} ps past vdd/2"
     elif row["depth"] is not None:
         text += f" reaching {row['depth']:.3f} V"
     if row["delay"] is not None:
         text += f" {row['delay'] * 1e12:.1f} ps after its rise"
+    if case["kind"] != "clean" and row["width"] < MIN_WIDTH:
+        text += ", too short to judge"
     text += ", flagged" if row["flagged"] else ", not flagged"
     if "end" in case:
         text += ", alarm up" if row["alarm"] else ", alarm down"
@@ -447,16 +646,19 @@ def describe(row):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
-    parser.add_argument("--deck", default=DECK, help="the deck whose case lines name the cases")
-    parser.add_argument("--write-stimulus", action="store_true",
-                        help=f"rewrite the stimulus block of {DECK} and stop")
+    parser.add_argument("--deck", default=DECKS["short"], help="the deck whose case lines name the cases")
+    parser.add_argument("--write-stimulus", choices=sorted(DECKS), nargs="*",
+                        help="rewrite the stimulus block of these decks and stop")
     args = parser.parse_args(argv)
-    if args.write_stimulus:
-        write_stimulus(DECK)
-        print(f"measure_checker: wrote {len(build_cases())} cases into {DECK}")
+    if args.write_stimulus is not None:
+        for deck in args.write_stimulus or sorted(DECKS):
+            write_stimulus(deck)
+            print(f"measure_checker: wrote {len(build_cases(deck))} cases into {DECKS[deck]}")
         return 0
     try:
-        rows, figures = measure(read_wrdata(os.path.join(args.dir, RECORD)), read_cases(args.deck))
+        cases = read_cases(args.deck)
+        rows, figures, faults, notes = measure(read_wrdata(os.path.join(args.dir, RECORD)), cases,
+                                        read_probe(args.deck))
     except MeasureError as error:
         print(f"measure_checker: {error}", file=sys.stderr)
         return 1
@@ -468,6 +670,10 @@ def main(argv=None):
             print(f"blind: {line}")
         else:
             print(line)
+    for note in notes:
+        print(f"blind: {note}")
+    for fault in faults:
+        print(f"miss: {fault}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -130,7 +130,7 @@ def known():
     record.case("lost", 2, "d_t", width=14, delay=400, flagged=True)
     record.case("lost", 2, "s_f", width=40, delay=400, flagged=True)
     for delay, flagged in ((20, False), (50, False), (80, False), (110, True), (140, True)):
-        record.case("lost", 1, "p_t", width=40, delay=delay, flagged=flagged, note=dict(sweep=True))
+        record.case("lost", 1, "p_t", width=40, delay=delay, flagged=flagged, note=dict(way="rail", width=0.04, sweep=True))
     record.case("shallow", 7, "s_t", width=31, delay=500, depth=0.8, flagged=True)
     record.case("pair", 0, "d_t", width=60, flagged=True, end=True)
     record.case("lost", 2, "d_t", width=50, delay=400, flagged=True, flag_back=0.3)
@@ -143,7 +143,7 @@ def ordered(narrow_first):
     record.case("clean", 3)
     pairs = [(15, "s_f", 6), (40, "d_f", 3)]
     losts = [(17, "d_t", 2), (45, "p_t", 5)]
-    sweep = [(30, False), (60, True), (90, True)]
+    sweep = [(15, False), (60, True), (90, True)]
     if not narrow_first:
         pairs.reverse()
         losts.reverse()
@@ -153,12 +153,22 @@ def ordered(narrow_first):
     for width, rail, word in losts:
         record.case("lost", word, rail, width=width, delay=400, flagged=True)
     for delay, flagged in sweep:
-        record.case("lost", 1, "p_t", width=40, delay=delay, flagged=flagged, note=dict(sweep=True))
+        record.case("lost", 1, "p_t", width=40, delay=delay, flagged=flagged, note=dict(way="rail", width=0.04, sweep=True))
+    return record
+
+
+def unjudged():
+    """Return a record whose only pair at 11 is too short to judge."""
+    record = Record()
+    record.case("clean", 3)
+    record.case("pair", 7, "s_f", width=8)
     return record
 
 
 def main():
-    for name, record in (("known", known()), ("narrow_first", ordered(True)), ("narrow_last", ordered(False))):
+    records = (("known", known()), ("narrow_first", ordered(True)), ("narrow_last", ordered(False)),
+               ("unjudged", unjudged()))
+    for name, record in records:
         print(f"make_checker_records: writing {name}")
         record.write(os.path.join(HERE, name))
 
