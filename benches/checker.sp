@@ -9,11 +9,11 @@
 * Written by python3 scripts/measure_checker.py --write-stimulus short.
 * case 0 clean at 3.0 ns: word 2, order forward
 * case 1 clean at 8.0 ns: word 5, order reverse, hold True
-* case 2 pair at 213.0 ns: word 0, rail d_t, way rail, width 0.06, end 0.2
+* case 2 pair at 213.0 ns: word 0, rail d_t, way rail, width 0.15, end 0.2
 * case 3 lost at 218.0 ns: word 0, rail p_f, way rail, width 0.03, end 0.2
 * case 4 pair at 223.0 ns: word 6, rail s_f, way rail, width 0.05
-* case 5 pair at 228.0 ns: word 6, rail s_f, way rail, width 0.065
-* case 6 pair at 233.0 ns: word 6, rail s_f, way rail, width 0.08
+* case 5 pair at 228.0 ns: word 6, rail s_f, way rail, width 0.08
+* case 6 pair at 233.0 ns: word 6, rail s_f, way rail, width 0.15
 * case 7 lost at 238.0 ns: word 2, rail d_t, way rail, delay 0.6, width 0.0225
 * case 8 lost at 243.0 ns: word 2, rail d_t, way rail, delay 0.6, width 0.025
 * case 9 lost at 248.0 ns: word 2, rail d_t, way rail, delay 0.6, width 0.0275
@@ -140,9 +140,9 @@ Vdip_p_t dip_p_t 0 pwl(0.0000n 0)
 Vdip_p_f dip_p_f 0 pwl(0.0000n 0 220.3300n 0 220.3500n {vdd} 220.3800n {vdd} 220.4000n 0)
 Vlift_b_s_t lift_b_s_t 0 pwl(0.0000n {vdd})
 Vlift_b_s_f lift_b_s_f 0 pwl(0.0000n {vdd} 224.5000n {vdd} 224.5200n 0 224.5700n 0
-+ 224.5900n {vdd} 229.5000n {vdd} 229.5200n 0 229.5850n 0 229.6050n {vdd} 234.5000n {vdd}
-+ 234.5200n 0 234.6000n 0 234.6200n {vdd})
-Vlift_b_d_t lift_b_d_t 0 pwl(0.0000n {vdd} 215.3000n {vdd} 215.3200n 0 215.3800n 0
++ 224.5900n {vdd} 229.5000n {vdd} 229.5200n 0 229.6000n 0 229.6200n {vdd} 234.5000n {vdd}
++ 234.5200n 0 234.6700n 0 234.6900n {vdd})
+Vlift_b_d_t lift_b_d_t 0 pwl(0.0000n {vdd} 215.2100n {vdd} 215.2300n 0 215.3800n 0
 + 215.4000n {vdd})
 Vlift_b_d_f lift_b_d_f 0 pwl(0.0000n {vdd})
 Vlift_b_p_t lift_b_p_t 0 pwl(0.0000n {vdd})
