@@ -581,31 +581,30 @@ def measure(waves, cases, probe=None):
     # find the blind interval from the delay sweep
     sweep = [row for row in rows if row["case"].get("sweep") and row["width"] >= MIN_WIDTH]
 
-    # Each series of dips of one stimulus width bounds the interval only if a
-    # later dip of it flags, so a series missed at every delay is reported and
-    # left out, and its misses stand as errors in the table's lost rails.
+    # A series of dips of one stimulus width bounds the interval only if a
+    # later dip of it flags, so the figure of an unbounded series is a lower
+    # bound and counts as a figure that could not be taken.
     if any(row["case"].get("sweep") for row in rows):
         for way in ("rail", "column"):
-            bounds = []
+            missed = []
             for width in sorted({row["case"]["width"] for row in sweep if row["case"]["way"] == way}):
                 dips = sorted((row for row in sweep if row["case"]["way"] == way and row["case"]["width"] == width),
                               key=lambda row: row["delay"])
-                missed = [row["delay"] for row in dips if row["blind"]]
-                if missed and max(missed) >= dips[-1]["delay"]:
-                    notes.append(f"the {way} sweep's dips of width {width:g} ns ({dips[-1]['width'] * 1e12:.1f} ps "
-                                 f"past vdd/2) are missed up to {dips[-1]['delay'] * 1e12:.1f} ps after the rise")
-                    continue
+                missed += [row["delay"] for row in dips if row["blind"]]
                 if dips[0]["delay"] > 20e-12:
                     notes.append(f"the {way} sweep's dips of width {width:g} ns start "
                                  f"{dips[0]['delay'] * 1e12:.1f} ps after the rise at the earliest")
-                bounds.append(max(missed) if missed else 0.0)
-            if bounds:
-                figures[f"blind_{way}_ps"] = max(bounds) * 1e12
+                if dips[-1]["blind"]:
+                    faults.append(f"the {way} sweep's dips of width {width:g} ns are missed up to their latest, "
+                                  f"{dips[-1]['delay'] * 1e12:.1f} ps after the rise, so the sweep does not "
+                                  "bound the blind interval")
+            if any(row["case"]["way"] == way for row in sweep):
+                figures[f"blind_{way}_ps"] = max(missed, default=0.0) * 1e12
         ways = [figures[name] for name in ("blind_rail_ps", "blind_column_ps") if name in figures]
         if ways:
             figures["blind_ps"] = max(ways)
         else:
-            faults.append("no series of the delay sweep flags at its latest delay, so the blind interval is not bounded")
+            faults.append("no dip of the delay sweep spent 10 ps past vdd/2")
 
     # time the rise node
     if probe is not None:

@@ -170,6 +170,7 @@ leaves its runs in `build/sweeps/`.
 | `make typical` | vectors and timing at tt |
 | `make tt`, `make ss_cold`, `make ff_hot`, `make sf_cold`, `make fs_hot` | vectors, timing and startup at that corner, without mismatch |
 | `make crossings` | vectors and charge at the five crossings, startup at two, then `doc/crossings.rst`'s table |
+| `make checker` | the checker's whole glitch table at the five corners and both supply crossings, then `doc/checker_sweep.rst` |
 | `make mismatch` | the whole charge deck over 30 fixed seeds at tt, then `doc/mismatch.rst`'s table (about 2 hours of CPU) |
 | `make layout` | the plane's GDS |
 | `make alarm` | the alarm block's Yosys netlist and its SPICE netlist of kit cells in `build/alarm/` |
@@ -212,29 +213,48 @@ in ngspice, while the `schematic` key has signoff supply them.
 
 ### Checker bench
 
-`benches/checker.sp` drives the checker alone from six copies of the OR column's output inverter,
-with each rail loaded by its output latch, 3 fF of wire and the alarm block, and req and rst_n from
-latches on vlogic. One transient plays the eight clean words, a 200 ns hold, pairs at 11, lost rails
-at several delays after their rise, shallow dips and glitches that end at req fall, each in its own
-handshake. `scripts/measure_checker.py` measures each glitch's time past vdd/2 on the rail itself
-and counts an error for a clean word that pulls flag_n below vlogic/2 or a glitch of 10 ps or more
-past vdd/2 that does not. The runs below are `signoff sim signoff/checker.toml checker --corner C
---samples 0` on commit 7239ea7, on the schematic.
+The checker has its own configuration, `signoff/checker.toml`, with two decks that share
+`benches/checker_env.spice`. Every rail comes from its own OR column (cells/amiplan_or_column.spice)
+and its output inverter, loaded by its output latch, 3 fF of wire and the alarm block, which reads
+flag_n. Each column has its own term and eval, so a glitch can discharge a column or push it back
+up through its precharge device. Every rail also carries a 1.5 um NMOS that pulls it down and a
+4 um PMOS that lifts it, and these make the rail-level glitches. req and rst_n come from latches on
+vlogic. `scripts/measure_checker.py` writes the stimulus of both decks from its case tables
+(`python3 scripts/measure_checker.py --write-stimulus`) and judges their records.
 
-| Corner | errors | Clean words flagged | narrowest_pair_ps | narrowest_lost_ps | narrowest_shallow_ps | blind_ps |
-|---|---|---|---|---|---|---|
-| tt | 12 | 0 | 18.9 | 57.6 | 101.8 | 128.6 |
-| ss_cold | 27 | 0 | 51.9 | 30.3 | none flagged | 426.7 |
-| ff_hot | 12 | 0 | 3.8 | 7.0 | 75.6 | 65.8 |
-| sf_cold | 28 | 0 | 31.7 | 40.9 | 137.2 | 221.6 |
-| fs_hot | 12 | 0 | 38.4 | 47.1 | 81.4 | 116.5 |
-| vlogic 1.62 V, vdd 1.98 V | 14 | 0 | 14.1 | 43.6 | 111.3 | 125.4 |
-| vlogic 1.98 V, vdd 1.62 V | 30 | 0 | 50.2 | 103.1 | none flagged | 425.8 |
+Each glitch is measured on the rail itself as the time that it spends past vdd/2 away from its
+clean value while req is high. You can read the errors as follows:
 
-No clean word flagged at any corner. Every error is a lost-rail or shallow dip that was not
-flagged, so the bench is short of its 0 errors, and the row waits in `signoff/pending` with the
-checker's layout. The narrowest lost dip flagged is not the shortest one caught everywhere, because
-flagging depends on the dip's delay after the rise and on its depth. A run takes about 90 s.
+| Error | Rule |
+|---|---|
+| False flag | A clean word pulls flag_n below vlogic/2 or raises the alarm |
+| Missed glitch | A glitch of 10 ps or more past vdd/2 leaves flag_n high until ack falls |
+| Late glitch | A glitch that ends at req fall does not raise the alarm through its event latch |
+| Short flag | flag_n rises again before ack falls |
+| Unjudged group | No glitch of a kind reached 10 ps past vdd/2, or a figure could not be taken |
+
+A glitch that stays under 10 ps past vdd/2 is listed as too short to judge and counts neither way.
+A missing vector, a garbled record or case line, or a handshake without its req and ack edges
+gives no figure at all.
+
+The bench `checker` runs the short deck `benches/checker.sp`, which holds the row checker_function.
+It plays two clean words (word 2 with the rails rising s, d, p, and word 5 in the reverse order, held
+for 200 ns), a pair at 11 and a lost rail that end at req fall, and three pairs at 11, three lost
+rails and two shallow dips of rising length. The glitch lengths are chosen so that at every corner
+at least one of each kind passes vdd/2 for 10 ps or a little more. The hold runs at each corner's
+own temperature, so the leakage case is the hold at ff_hot and fs_hot.
+
+The bench `checker_sweep` runs the whole glitch table in `benches/checker_sweep.sp`, and `make
+checker` runs it at every corner and at both supply crossings, then writes
+`doc/checker_sweep.rst`. Besides the errors it prints the narrowest flagged glitch of each kind, the
+blind interval and the rise node time. The blind interval is measured with dips that push a rail
+down, or push its column up, from about 10 ps to 450 ps after the rail first crosses vdd/2. It is the
+longest delay at which a dip of such a series is missed, over the series that flag at their latest
+delay. These dips are printed on `blind:` lines and never counted as errors. A series that is missed
+at every delay is reported on its own line, because its misses are already errors of the table's
+lost rails. The rise node time comes from a separate pair cell on ideal sources, whose rail is held
+at 0.55 vdd. It is the time from the rail crossing vdd/2 to the rise node passing the threshold of
+a replica of its reading inverter.
 
 ### Upsets bench
 
