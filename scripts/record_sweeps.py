@@ -152,7 +152,7 @@ def checker_record(root):
             if line.startswith("miss: "):
                 misses.append(f"* {label}: {line[len('miss: '):]}")
     header = ["Run", "Corner and setting"] + list(CHECKER_FIGURES)
-    text = CHECKER_HEAD + list_table(header, rows)
+    text = CHECKER_HEAD + f"The figures below come from the runs in ``{root}``.\n\n" + list_table(header, rows)
     text += "\nMisses\n------\n\n" + ("\n".join(misses) if misses else "No run missed a case.") + "\n"
     return text
 
