@@ -256,6 +256,43 @@ lost rails. The rise node time comes from a separate pair cell on ideal sources,
 at 0.55 vdd. It is the time from the rail crossing vdd/2 to the rise node passing the threshold of
 a replica of its reading inverter.
 
+The sweep below is `doc/checker_sweep.rst`, from the commands of `make checker` on commit 2224b1c
+(the schematic, with `-j 1`), run two at a time while other work kept the machine's load between 5
+and 15. The CPU column is the user time of each call.
+
+| Run | errors | narrowest_pair_ps | narrowest_lost_ps | narrowest_shallow_ps | blind_ps | rise_node_ps | CPU |
+|---|---|---|---|---|---|---|---|
+| tt | 4 | 21.7 | 19.8 | 27.7 | 112.2 | 16.5 | 218 s |
+| ss_cold | 7 | 92.2 | 30.0 | 36.9 | 317.1, not bounded | 64.5 | 221 s |
+| ff_hot | 3 | 21.1 | 21.1 | 41.4 | 37.7 | 8.5 | 235 s |
+| sf_cold | 9 | 49.3 | 39.2 | 49.2 | 501.7, not bounded | 32.5 | 309 s |
+| fs_hot | 2 | 33.1 | 23.3 | 55.0 | 93.0, not bounded | 16.5 | 265 s |
+| vdd 1.62 V, vlogic 1.98 V | 6 | 93.4 | 27.9 | 35.1 | 212.6, not bounded | 64.5 | 347 s |
+| vdd 1.98 V, vlogic 1.62 V | 9 | 17.5 | 31.9 | 13.3 | 75.3 | 16.5 | 350 s |
+
+No clean word, the 200 ns hold included, pulled flag_n low or raised the alarm at any corner or
+crossing. The checker misses these glitches, all from the table:
+
+| Run | Missed |
+|---|---|
+| tt | a pair at 11 of 15.7 ps, lost rails of 11.2 ps |
+| ss_cold | a pair at 11 of 43.2 ps, lost rails of 10.9 and 22.2 ps, a lost rail of 30.6 ps that ends at req fall |
+| ff_hot | lost rails of 15.0 ps |
+| sf_cold | lost rails of 19.4 to 29.8 ps, a column pushed up for 27.3 ps |
+| fs_hot | none |
+| vdd 1.62 V, vlogic 1.98 V | a pair at 11 of 41.0 ps, a lost rail of 20.5 ps, a lost rail of 28.6 ps that ends at req fall |
+| vdd 1.98 V, vlogic 1.62 V | pairs at 11 of 11.3 ps, lost rails of 18.4 to 25.2 ps |
+
+The saved inner nodes show which node is too slow. At ss_cold the lifted rail peaks at 0.88 V, and
+its rise node falls only to 0.91 V in 43 ps, so the reading inverter never switches (a rail held at
+0.55 vdd takes 64.5 ps there). At sf_cold a lost rail of 29.7 ps lifts `low` to 1.08 V, and
+`lost_n` falls only to 0.77 V before the dip ends, too little for the merge gate. The lift device
+is too weak at ss_cold and at the low-vdd crossing for a pair glitch shorter than about 40 ps, so
+those runs also count the group of pairs ending at req fall as unjudged. Where the blind interval
+is marked as not bounded, the latest dip of a series was missed, so the figure is a lower bound and
+is counted as an error. At fs_hot that is because the later dips of the series stay under 10 ps
+past vdd/2, and a dip of 9.6 ps at 128 ps flagged.
+
 ### Upsets bench
 
 The upsets bench runs one transient a corner. After a clean slot, each of its 150 slots holds
