@@ -256,9 +256,11 @@ lost rails. The rise node time comes from a separate pair cell on ideal sources,
 at 0.55 vdd. It is the time from the rail crossing vdd/2 to the rise node passing the threshold of
 a replica of its reading inverter.
 
-The sweep below is `doc/checker_sweep.rst`, from the commands of `make checker` on commit 2224b1c
-(the schematic, with `-j 1`), run two at a time while other work kept the machine's load between 5
-and 15. The CPU column is the user time of each call.
+The sweep below is `doc/checker_sweep.rst`, from the commands of `make checker` (the schematic,
+with `-j 1`) on the sweep deck of commit 79f5aa3, run two at a time while other work kept the
+machine's load between 5 and 15. Each record was then judged again by `scripts/measure_checker.py`
+of commit 94b0b58, which takes the blind interval as the latest missed dip. The CPU column is the
+user time of each call.
 
 | Run | errors | narrowest_pair_ps | narrowest_lost_ps | narrowest_shallow_ps | blind_ps | rise_node_ps | CPU |
 |---|---|---|---|---|---|---|---|
