@@ -10,15 +10,15 @@
 * case 0 clean at 3.0 ns: word 2, order forward
 * case 1 clean at 8.0 ns: word 5, order reverse, hold True
 * case 2 pair at 213.0 ns: word 0, rail d_t, way rail, width 0.15, end 0.2
-* case 3 lost at 218.0 ns: word 0, rail p_f, way rail, width 0.03, end 0.2
+* case 3 lost at 218.0 ns: word 0, rail p_f, way rail, width 0.045, end 0.2
 * case 4 pair at 223.0 ns: word 6, rail s_f, way rail, width 0.05
 * case 5 pair at 228.0 ns: word 6, rail s_f, way rail, width 0.08
 * case 6 pair at 233.0 ns: word 6, rail s_f, way rail, width 0.15
 * case 7 lost at 238.0 ns: word 2, rail d_t, way rail, delay 0.6, width 0.0225
 * case 8 lost at 243.0 ns: word 2, rail d_t, way rail, delay 0.6, width 0.025
-* case 9 lost at 248.0 ns: word 2, rail d_t, way rail, delay 0.6, width 0.0275
-* case 10 shallow at 253.0 ns: word 7, rail s_t, way rail, delay 0.6, level 0.76
-* case 11 shallow at 258.0 ns: word 7, rail s_t, way rail, delay 0.6, level 0.8
+* case 9 lost at 248.0 ns: word 2, rail d_t, way rail, delay 0.6, width 0.035
+* case 10 shallow at 253.0 ns: word 7, rail s_t, way rail, delay 0.6, level 0.78
+* case 11 shallow at 258.0 ns: word 7, rail s_t, way rail, delay 0.6, level 0.85
 Vdreq vdreq 0 pwl(0.0000n 0 3.0000n 0 3.0500n {vlogic} 5.2000n {vlogic} 5.2500n 0 8.0000n 0
 + 8.0500n {vlogic} 210.2000n {vlogic} 210.2500n 0 213.0000n 0 213.0500n {vlogic}
 + 215.2000n {vlogic} 215.2500n 0 218.0000n 0 218.0500n {vlogic} 220.2000n {vlogic} 220.2500n 0
@@ -129,15 +129,15 @@ Veval_p_f eval_p_f 0 pwl(0.0000n 0 3.5000n 0 3.5300n {vdd} 6.5000n {vdd} 6.5300n
 + 246.5300n 0 248.5000n 0 248.5300n {vdd} 251.5000n {vdd} 251.5300n 0 253.5000n 0
 + 253.5300n {vdd} 256.5000n {vdd} 256.5300n 0 258.5000n 0 258.5300n {vdd} 261.5000n {vdd}
 + 261.5300n 0)
-Vdip_s_t dip_s_t 0 pwl(0.0000n 0 254.6400n 0 254.7900n {0.76*vdd} 254.8400n {0.76*vdd}
-+ 254.9900n 0 259.6400n 0 259.7900n {0.8*vdd} 259.8400n {0.8*vdd} 259.9900n 0)
+Vdip_s_t dip_s_t 0 pwl(0.0000n 0 254.6400n 0 254.7900n {0.78*vdd} 254.8400n {0.78*vdd}
++ 254.9900n 0 259.6400n 0 259.7900n {0.85*vdd} 259.8400n {0.85*vdd} 259.9900n 0)
 Vdip_s_f dip_s_f 0 pwl(0.0000n 0)
 Vdip_d_t dip_d_t 0 pwl(0.0000n 0 239.7400n 0 239.7600n {vdd} 239.7825n {vdd} 239.8025n 0
 + 244.7400n 0 244.7600n {vdd} 244.7850n {vdd} 244.8050n 0 249.7400n 0 249.7600n {vdd}
-+ 249.7875n {vdd} 249.8075n 0)
++ 249.7950n {vdd} 249.8150n 0)
 Vdip_d_f dip_d_f 0 pwl(0.0000n 0)
 Vdip_p_t dip_p_t 0 pwl(0.0000n 0)
-Vdip_p_f dip_p_f 0 pwl(0.0000n 0 220.3300n 0 220.3500n {vdd} 220.3800n {vdd} 220.4000n 0)
+Vdip_p_f dip_p_f 0 pwl(0.0000n 0 220.3150n 0 220.3350n {vdd} 220.3800n {vdd} 220.4000n 0)
 Vlift_b_s_t lift_b_s_t 0 pwl(0.0000n {vdd})
 Vlift_b_s_f lift_b_s_f 0 pwl(0.0000n {vdd} 224.5000n {vdd} 224.5200n 0 224.5700n 0
 + 224.5900n {vdd} 229.5000n {vdd} 229.5200n 0 229.6000n 0 229.6200n {vdd} 234.5000n {vdd}

@@ -69,12 +69,14 @@ STAY_OFFSETS = (0.0, 0.2)
 
 # the short deck's glitches, one or two of each kind near 10 ps past vdd/2
 SHORT_PAIR_WIDTHS = (0.05, 0.08, 0.15)
-SHORT_LOST_WIDTHS = (0.0225, 0.025, 0.0275)
-SHORT_SHALLOW_LEVELS = (0.76, 0.8)
+SHORT_LOST_WIDTHS = (0.0225, 0.025, 0.035)
+SHORT_SHALLOW_LEVELS = (0.78, 0.85)
 SHORT_END_OFFSET = 0.2
 
-# The lift device passes vdd/2 at ss_cold only for pulses of 0.15 ns or more.
+# The lift device passes vdd/2 at ss_cold only for pulses of 0.15 ns or more,
+# and the dip device at fs_hot only for pulses of 0.04 ns or more.
 SHORT_END_PAIR_WIDTH = 0.15
+SHORT_END_LOST_WIDTH = 0.045
 
 
 def word_rails(word):
@@ -138,7 +140,7 @@ def short_cases():
     """Return the short deck, the clean words and the shortest glitch of each kind."""
     cases = [dict(kind="clean", word=2, order="forward"), dict(kind="clean", word=5, order="reverse", hold=True)]
     cases.append(dict(kind="pair", word=0, rail="d_t", way="rail", width=SHORT_END_PAIR_WIDTH, end=SHORT_END_OFFSET))
-    cases.append(dict(kind="lost", word=0, rail="p_f", way="rail", width=END_WIDTH, end=SHORT_END_OFFSET))
+    cases.append(dict(kind="lost", word=0, rail="p_f", way="rail", width=SHORT_END_LOST_WIDTH, end=SHORT_END_OFFSET))
     for width in SHORT_PAIR_WIDTHS:
         cases.append(dict(kind="pair", word=6, rail="s_f", way="rail", width=width))
     for width in SHORT_LOST_WIDTHS:
