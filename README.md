@@ -295,6 +295,21 @@ is marked as not bounded, the latest dip of a series was missed, so the figure i
 is counted as an error. At fs_hot that is because the later dips of the series stay under 10 ps
 past vdd/2, and a dip of 9.6 ps at 128 ps flagged.
 
+The short deck's runs are `signoff sim signoff/checker.toml checker --corner C -j 1`, the
+samples with signoff's fixed seeds. The CPU column is the user time of the call divided by its runs,
+two calls at a time on a loaded machine.
+
+| Corner | Deck | Runs | errors | Missed | CPU a run |
+|---|---|---|---|---|---|
+| tt | 2224b1c | 1 | 1 | a lost rail of 11.2 ps | 31 s |
+| ss_cold | 2224b1c | 1 | 5 | a pair at 11 of 43.2 ps, a pair of 46.3 ps ending at req fall, lost rails of 10.9 and 22.2 ps | 33 s |
+| ff_hot | 32d53ab | 30 samples | 0 to 2, 20 samples with errors | lost rails of 10.5 to 19.8 ps | 22 s |
+| fs_hot | 32d53ab | 30 samples | 0 to 1, 3 samples with errors | no lost rail of the deck reached 10 ps past vdd/2 | 21 s |
+
+A run takes two to three times the row's 10 s budget. About a third of its time points fall in the
+200 ns hold and the supply ramp, and the rest in the twelve handshakes. The three fs_hot samples
+with an error count an unjudged group, so the deck's lost rails are still too short for them.
+
 ### Upsets bench
 
 The upsets bench runs one transient a corner. After a clean slot, each of its 150 slots holds
