@@ -306,8 +306,8 @@ two calls at a time on a loaded machine.
 | ff_hot | 32d53ab | 30 samples | 0 to 2, 20 samples with errors | lost rails of 10.5 to 19.8 ps | 22 s |
 | fs_hot | 32d53ab | 30 samples | 0 to 1, 3 samples with errors | no lost rail of the deck reached 10 ps past vdd/2 | 21 s |
 
-A run takes two to three times the row's 10 s budget. About a third of its time points fall in the
-200 ns hold and the supply ramp, and the rest in the twelve handshakes. The three fs_hot samples
+A run takes two to three times the row's 10 s budget, about 170 time points a handshake at about
+15 ms each, most of them in the alarm block and the latches. The three fs_hot samples
 with an error count an unjudged group, so the deck's lost rails are still too short for them.
 
 ### Upsets bench
