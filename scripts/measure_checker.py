@@ -324,10 +324,9 @@ def stimulus(deck):
         lines.append(pwl(f"lift_b_{rail}", f"lift_b_{rail}", [(time, 1.0 - level) for time, level in corners]
                          or [(0.0, 1.0)], "vdd"))
     if deck == "sweep":
-        quiet, quiet_b, rails = probe_points()
+        _, quiet_b, rails = probe_points()
         lines.append(f"* probe level {PROBE_LEVEL}, rail t at {PROBE_RISES['t']} ns, rail f at "
                      f"{PROBE_RISES['f']} ns")
-        lines.append(pwl("probe_quiet", "probe_quiet", quiet, "vdd"))
         lines.append(pwl("probe_quiet_b", "probe_quiet_b", quiet_b, "vdd"))
         for side, corners in rails.items():
             lines.append(pwl(f"probe_rail_{side}", f"probe_rail_{side}", corners, "vdd"))
