@@ -393,6 +393,44 @@ Fix
    rise then empties exactly one inner node in every handshake, as before,
    and at the start of the precharge the stack only joins two high nodes.
 
+Lost rails armed late at the cold corners
+-----------------------------------------
+
+Symptom
+   With the second checker, the upsets bench catches 95.16% at ss_cold and
+   98.28% to 100% at the other corners, but the checker sweep still counts
+   errors at every corner but fs_hot (doc/checker_sweep.rst). At ss_cold and
+   sf_cold the delay sweep misses dips of 25 ps at every delay up to 317 ps
+   and 502 ps after the rail's first vdd/2 crossing, so the blind interval
+   is not bounded there. At ss_cold a dip of 49 ps past vdd/2 that starts
+   106 ps after the rise is missed.
+
+Cause
+   In that 106 ps case the rise node is low within about 40 ps of the
+   crossing, but the reader's output needs another 60 ps to rise, because it
+   carries both stacks' gates (about 3.4 um) from a 0.84 um PMOS that gives
+   about 100 uA at ss and -40 C. arm_b falls about 60 ps later through the
+   OAI21's series NMOS, so the bias turns on about 160 ps after the crossing,
+   and by then the dip is over. The sense node then reaches only 0.2 V. Short
+   dips late in evaluate fail for another reason: the sense node rises only
+   while the rail is under about 0.68 vdd, and a dip of 12 ps past vdd/2
+   lifts it for too short a time to discharge lost_n.
+
+Attempts
+   A lost stack of 1.68 um in place of 0.84 um, with the keeper of lost_n
+   lengthened to 2 um and the lost merge gate at 0.42 um, changed nothing at
+   sf_cold (9 to 12 errors against 9, the same narrowest lost rail of 39 ps
+   and the same unbounded interval), because lost_n is not where the time
+   goes. The change was not kept. The checker sweep's figures and the
+   upsets runs in the README are from the design that was kept.
+
+Next step
+   The arming path must skip the loaded reader. One way is to gate the bias
+   from the rise nodes themselves, for example with PMOS on the rise nodes
+   in series with one bias device on req, which removes two gates from the
+   path but puts a gate on each rise node and needs its own holder for the
+   sense node while disarmed.
+
 Stale convergence message at the end of every stopped run
 ---------------------------------------------------------
 
