@@ -399,10 +399,10 @@ Lost rails armed late at the cold corners
 Symptom
    With the second checker, the upsets bench catches 95.16% at ss_cold and
    98.28% to 100% at the other corners, but the checker sweep still counts
-   errors at every corner but fs_hot (doc/checker_sweep.rst). At ss_cold and
-   sf_cold the delay sweep misses dips of 25 ps at every delay up to 317 ps
-   and 502 ps after the rail's first vdd/2 crossing, so the blind interval
-   is not bounded there. At ss_cold a dip of 49 ps past vdd/2 that starts
+   errors at every corner but fs_hot (doc/checker_sweep.rst). At ss_cold the
+   rail sweep misses its 25 ps dips at every delay up to 317 ps after the
+   rail's first vdd/2 crossing, and at sf_cold the column sweep misses its
+   pushes up to 502 ps, so the blind interval is not bounded there. At ss_cold a dip of 49 ps past vdd/2 that starts
    106 ps after the rise is missed.
 
 Cause
