@@ -327,3 +327,81 @@ The review also had minor findings:
   dfstp_1, whose setup time lifted the flow's setup slack from 3.1 ps to
   118.5 ps.
 - The checker's layout and its one stated exception are not drawn yet.
+
+Review of the checker's second design and the peak figure
+---------------------------------------------------------
+
+The plan gained the checker's second design, a rule for the peak-current
+figure, a leakage assessment and an input-code check, and it was reviewed
+again by reading, with small decks of the kit's models for the device
+figures. The checker figures in this table come from the checker sweep and
+the short deck on commits 79f5aa3 and 32d53ab, the charge figures from
+``signoff sim`` runs of the charge bench on commit 786eade, and the upsets
+figures from ``signoff sim`` runs on commit 58b7733.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, state
+   * - R8
+     - The checker's row, 30 samples at five corners, would almost double
+       CI's CPU if it ran the whole glitch table.
+     - fatal
+     - The row runs a short deck of clean words in both rail orders, the
+       200 ns hold and the shortest glitch of each kind. The whole table
+       runs once a corner and crossing as ``make checker``.
+     - The short deck exists and takes 21 to 33 s a run against its 10 s
+       budget. Its 30 samples at ff_hot and fs_hot flag no clean word and no
+       hold. The row waits for the checker's layout (signoff/pending).
+   * - R9
+     - An energy cap would keep the rail-fall sensor as slow as the first
+       design's.
+     - serious
+     - No cap. One 1 um bias PMOS a pair, switched by arm_b, sized from the
+       shallow dip at ss_cold, and the checker's share of the energy is
+       printed.
+     - The charge bench prints the checker's share: 1.468 pJ, 34.7% of the
+       energy at tt. The sweep's narrowest flagged shallow dip at ss_cold is
+       36.9 ps past vdd/2, so dips of 10 ps are still missed
+       (checker_bench in signoff/pending).
+   * - R10
+     - A sensor at the column would not fire before the output inverter
+       switches at ss_cold.
+     - serious
+     - No column sensor. The arming signal gates the lost stacks directly,
+       so no node is charged after arming.
+     - The sweep's blind interval, measured with dips and column pushes:
+       38 ps at ff_hot and 112 ps at tt, but not bounded at ss_cold, sf_cold
+       and fs_hot (doc/failures.rst, "Lost rails armed late at the cold
+       corners"). Open in signoff/pending.
+   * - R11
+     - A 50 ps probe would have hidden the spread that came with the
+       checker.
+     - serious
+     - The row is judged on the resolved shunt current, with the step
+       bounded through each peak. The probe figure is printed beside it.
+     - peak_spread_pct 0.404% at tt with 2 ps steps and 0.237% with 1 ps
+       steps, 0.216% through the 50 ps probe. Built. The leakage assessment
+       at both bandwidths is not built yet (signoff/pending).
+   * - R12
+     - Invalid-code cases would fail the locked vectors rows.
+     - serious
+     - The invalid codes become logic-bench cases and a short deck of their
+       own, and the vectors bench keeps counting every alarm.
+     - Not built yet (signoff/pending).
+
+The review also had minor findings:
+
+- The leakage assessment fixes its noise by one stated rule and confirms a
+  disclosure with a second draw. It is not built yet.
+- The interface states that the input rails return to the spacer at least
+  100 ps after req falls. The input-code deck that needs it is not built
+  yet.
+- The blind interval is measured with dips, not from the arming edge, as
+  R10 describes.
+- The peak figures of the plan name the record that they come from.
