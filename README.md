@@ -169,7 +169,7 @@ leaves its runs in `build/sweeps/`.
 |---|---|
 | `make typical` | vectors and timing at tt |
 | `make tt`, `make ss_cold`, `make ff_hot`, `make sf_cold`, `make fs_hot` | vectors, timing and startup at that corner, without mismatch |
-| `make crossings` | vectors and charge at the five crossings, startup at two, then `doc/crossings.rst`'s table |
+| `make crossings` | upsets, vectors and charge at the five crossings, startup at two, then `doc/crossings.rst`'s table |
 | `make checker` | the checker's whole glitch table at the five corners and both supply crossings, then `doc/checker_sweep.rst` |
 | `make mismatch` | the whole charge deck over 30 fixed seeds at tt, then `doc/mismatch.rst`'s table (about 2 hours of CPU) |
 | `make layout` | the plane's GDS |
