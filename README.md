@@ -257,20 +257,18 @@ at 0.55 vdd. It is the time from the rail crossing vdd/2 to the rise node passin
 a replica of its reading inverter.
 
 The sweep below is `doc/checker_sweep.rst`, from the commands of `make checker` (the schematic,
-with `-j 1`) on the sweep deck of commit 79f5aa3, run two at a time while other work kept the
-machine's load between 5 and 15. Each record was then judged again by `scripts/measure_checker.py`
-of commit 94b0b58, which takes the blind interval as the latest missed dip. The CPU column is the
-user time of each call.
+with `-j 1`) on commit fee7a93's design and decks, all seven run at once on a loaded machine, so
+no CPU figure is given. Earlier runs of the same deck took 218 to 350 s of user time a run.
 
-| Run | errors | narrowest_pair_ps | narrowest_lost_ps | narrowest_shallow_ps | blind_ps | rise_node_ps | CPU |
-|---|---|---|---|---|---|---|---|
-| tt | 4 | 21.7 | 19.8 | 27.7 | 112.2 | 16.5 | 218 s |
-| ss_cold | 7 | 92.2 | 30.0 | 36.9 | 317.1, not bounded | 64.5 | 221 s |
-| ff_hot | 3 | 21.1 | 21.1 | 41.4 | 37.7 | 8.5 | 235 s |
-| sf_cold | 9 | 49.3 | 39.2 | 49.2 | 501.7, not bounded | 32.5 | 309 s |
-| fs_hot | 2 | 33.1 | 23.3 | 55.0 | 93.0, not bounded | 16.5 | 265 s |
-| vdd 1.62 V, vlogic 1.98 V | 6 | 93.4 | 27.9 | 35.1 | 212.6, not bounded | 64.5 | 347 s |
-| vdd 1.98 V, vlogic 1.62 V | 9 | 17.5 | 31.9 | 13.3 | 75.3 | 16.5 | 350 s |
+| Run | errors | narrowest_pair_ps | narrowest_lost_ps | narrowest_shallow_ps | blind_ps | rise_node_ps |
+|---|---|---|---|---|---|---|
+| tt | 4 | 21.7 | 19.8 | 27.6 | 112.2 | 16.6 |
+| ss_cold | 7 | 94.7 | 30.0 | 36.9 | 317.1, not bounded | 64.6 |
+| ff_hot | 3 | 21.1 | 21.1 | 41.4 | 37.7 | 8.5 |
+| sf_cold | 9 | 49.3 | 39.2 | 49.2 | 501.7, not bounded | 32.6 |
+| fs_hot | 2 | 33.1 | 23.3 | 55.0 | 93.0, not bounded | 16.6 |
+| vdd 1.62 V, vlogic 1.98 V | 6 | 93.1 | 27.9 | 35.1 | 212.6, not bounded | 64.6 |
+| vdd 1.98 V, vlogic 1.62 V | 9 | 17.5 | 31.9 | 13.5 | 75.3 | 16.6 |
 
 No clean word, the 200 ns hold included, pulled flag_n low or raised the alarm at any corner or
 crossing. The checker misses these glitches, all from the table:
