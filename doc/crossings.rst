@@ -21,8 +21,8 @@ one is set from are:
    * - vlogic 1.98 V with vdd 1.62 V
      - ss_cold, vlogic=1.98
 
-Vectors, charge and startup on the extracted plane
---------------------------------------------------
+Upsets, vectors, charge and startup with the second checker
+-----------------------------------------------------------
 
 You can repeat these runs with
 
@@ -30,18 +30,18 @@ You can repeat these runs with
 
    make crossings
 
-which runs the vectors and charge benches at all five crossings and the
-startup bench at the two crossings that its earlier runs missed (ff at 1.62 V
-and 125 C, ss at 1.62 V and 125 C), with ``signoff sim ... --samples 0``, and
-then tabulates them with ``scripts/record_sweeps.py crossings``. Every run
-simulates Magic's extraction of the drawn AND plane. The OR plane, the
-handshake and the bench's kit cells are schematic.
+which runs the upsets, vectors and charge benches at all five crossings and
+the startup bench at two of them (ff at 1.62 V and 125 C, ss at 1.62 V and
+125 C), with ``signoff sim ... --samples 0``, and then tabulates them with
+``scripts/record_sweeps.py crossings``. Every run simulates Magic's
+extraction of the drawn AND plane. The OR plane, the handshake, the checker
+and the bench's kit cells are schematic, and the alarm block is its
+synthesised netlist.
 
-The table below was written by ``scripts/record_sweeps.py`` from the run of
-``make crossings`` on commit 6e6c513, which took 15 min 11 s and 20 min of
-CPU. The vectors errors are the worse of the bench's two runs (the 200 ns
-hold at the crossing, and the same again at the crossing's own temperature in
-place of 125 C).
+The table below was written by ``scripts/record_sweeps.py`` from the five
+commands of ``make crossings`` on commit ec528bb, run at once with ``-j 1``
+each on a loaded machine. The vectors errors are the worse of the bench's two
+runs (the 200 ns hold at the crossing, and the same again at 125 C).
 
 .. list-table::
    :header-rows: 1
@@ -52,41 +52,57 @@ place of 125 C).
      - precharge_spread_pct
      - energy_pj
      - startup errors
+     - coverage_pct
+     - captured_coverage_pct
    * - ff at 1.62 V and 125 C
      - 0
-     - 0.03671
-     - 0.09631
-     - 2.348
+     - 0.1877
+     - 0.2987
+     - 3.613
      - 0
+     - 100
+     - 100
    * - ff at 1.98 V and -40 C
      - 0
-     - 0.2109
-     - 0.3532
-     - 3.184
+     - 0.1556
+     - 0.2351
+     - 4.848
      - not run
+     - 100
+     - 100
    * - ss at 1.62 V and 125 C
      - 0
-     - 0.162
-     - 0.1913
-     - 2.278
+     - 0.1986
+     - 0.1786
+     - 3.539
      - 0
+     - 100
+     - 100
    * - vlogic 1.62 V with vdd 1.98 V
      - 0
-     - 0.2777
-     - 0.269
-     - 3.162
+     - 0.1013
+     - 0.2811
+     - 4.977
      - not run
+     - 100
+     - 100
    * - vlogic 1.98 V with vdd 1.62 V
      - 0
-     - 0.2603
-     - 0.6333
-     - 2.159
+     - 0.185
+     - 0.3026
+     - 3.149
      - not run
+     - 96.77
+     - 100
 
 Every crossing gives 0 vectors errors and 0 startup errors, and both charge
-spreads stay under 0.7%. During reset, the startup runs at the two crossings
-kept ack below 17 mV and eval below 75 mV on the 1 ns vdd ramp, which is the
-fastest of the three.
+spreads stay under 0.4%. The upsets bench catches every output-changing pulse
+at four crossings and 60 of 62 (96.77%) at vlogic 1.98 V with vdd 1.62 V. Its
+two misses are the same two pulses that the ss_cold corner misses, wrong
+rails that rise briefly before the valid rail: pulse 132 on s_t, 42 ps past
+vdd/2 reaching 0.87 V, and pulse 138 on d_t, 46 ps past vdd/2 reaching
+0.88 V. The charge spreads and energies are from the charge deck with its
+bounded step, so the energy includes the checker's bias current.
 
 Timing and startup on the schematic
 -----------------------------------
