@@ -339,32 +339,28 @@ file, a pulse outside evaluate or without time points at its corners, rails not 
 spacer when a slot starts, or a clean slot that changes an output or raises the alarm) gives
 no figure.
 
-The runs below are `signoff sim signoff/amiplan.toml upsets --corner C --samples 0` on commit
-443e7f5 and the extracted plane, with the alarm's rail detectors kept as separate gates (doc/failures.rst,
-"Rail dips missed by the alarm").
+The runs below are `signoff sim signoff/amiplan.toml upsets --corner C --samples 0 -j 1` on commit
+58b7733 (the second checker, the extracted plane), all five at once on a loaded machine.
 
-| Corner | Output-changing | Misses | coverage_pct | narrowest_caught_ps | CPU |
+| Corner | Output-changing | Caught | coverage_pct | captured_coverage_pct | narrowest_caught_ps |
 |---|---|---|---|---|---|
-| tt | 58 | 8 | 86.21 | 78.9 | 802 s |
-| ss_cold | 58 | 6 | 89.66 | 106.3 | 830 s |
-| ff_hot | 52 | 8 | 84.62 | 69.7 | 740 s |
-| sf_cold | 59 | 8 | 86.44 | 81.1 | 1562 s |
-| fs_hot | 56 | 11 | 80.36 | 80.5 | 737 s |
+| tt | 58 | 57 | 98.28 | 100 | 51.5 |
+| ss_cold | 62 | 59 | 95.16 | 100 | 73.2 |
+| ff_hot | 51 | 51 | 100 | 100 | 36.3 |
+| sf_cold | 60 | 60 | 100 | 100 | 38.4 |
+| fs_hot | 55 | 55 | 100 | 100 | 16.8 |
 
-The CPU column is the user time of each call, run two at a time while other work kept the
-machine's load between 2 and 8. It is over the bench's 400 s budget at every corner, and it
-grew with the load (sf_cold ran when the load was near 8). A slot costs about 300 time points.
+No pulse gave a hang, a late catch or a stuck alarm. The four misses fall in two classes:
 
-Coverage is short of 95% at every corner. No pulse gave a hang, a late catch or a stuck
-alarm, and no word-capture catch came after its deadline. Every miss is a glitch on an output
-rail (the high_output and low_output classes, and discharged columns that pull a high output
-down) that spends at most 230 ps past vdd/2 while req is high. Most spend under 120 ps, too
-short for the rail-lost and pair-at-11 latches to set. At ss_cold most misses are low rails
-that rise for 50 to 100 ps. At sf_cold four misses are dips to about 0 V of 137 to 222 ps
-that begin 20 to 50 ps after the rail first crossed vdd/2 on its rise. The rail detector
-records that a rail has been high only once its latch has closed, so it does not flag such a
-dip, and the rail is valid again by ack rise. Pulses on the kept row, the hit line,
-hit_term, the miss lines and the replica changed no output.
+| Corner | Pulse | Class | Rail | Excursion | Why |
+|---|---|---|---|---|---|
+| tt | 141 | low_output | d_f | 23 ps past vdd/2, reaching 0.92 V | a wrong rail that only just passes vdd/2 does not discharge its rise node past the reader's threshold |
+| ss_cold | 132 | low_output | s_t | 45 ps past vdd/2, reaching 0.89 V | the same, before the valid rail rises |
+| ss_cold | 138 | low_output | d_t | 51 ps past vdd/2, reaching 0.91 V | the same |
+| ss_cold | 121 | high_output | p_f | 126 ps past vdd/2, reaching 0.19 V | the rail is pushed down about 50 ps after its first vdd/2 crossing, at 1.23 V, before its pair has armed |
+
+doc/failures.rst works out both classes ("Second checker sized from the misses at ss_cold" and
+"Lost rails armed late at the cold corners").
 
 ## Model
 
