@@ -293,20 +293,20 @@ is marked as not bounded, the latest dip of a series was missed, so the figure i
 is counted as an error. At fs_hot that is because the later dips of the series stay under 10 ps
 past vdd/2, and a dip of 9.6 ps at 128 ps flagged.
 
-The short deck's runs are `signoff sim signoff/checker.toml checker --corner C -j 1`, the
-samples with signoff's fixed seeds. The CPU column is the user time of the call divided by its runs,
-two calls at a time on a loaded machine.
+The short deck's runs are `signoff sim signoff/checker.toml checker --corner C`, the samples with
+signoff's fixed seeds, on commit fee7a93's design and decks (the tt run with `-j 1`, the two
+30-sample runs with `-j 2` each, on a loaded machine).
 
-| Corner | Deck | Runs | errors | Missed | CPU a run |
-|---|---|---|---|---|---|
-| tt | 2224b1c | 1 | 1 | a lost rail of 11.2 ps | 31 s |
-| ss_cold | 2224b1c | 1 | 5 | a pair at 11 of 43.2 ps, a pair of 46.3 ps ending at req fall, lost rails of 10.9 and 22.2 ps | 33 s |
-| ff_hot | 32d53ab | 30 samples | 0 to 2, 20 samples with errors | lost rails of 10.5 to 19.8 ps | 22 s |
-| fs_hot | 32d53ab | 30 samples | 0 to 1, 3 samples with errors | no lost rail of the deck reached 10 ps past vdd/2 | 21 s |
+| Corner | Runs | errors | Missed |
+|---|---|---|---|
+| tt | 1 | 1 | a lost rail of 11.2 ps |
+| ff_hot | 30 samples | 0 to 2, 20 samples with errors | a lost rail of 12.5 to 19.9 ps in 19 samples, a lost rail whose flag_n rose 147.6 ps before ack fell in one |
+| fs_hot | 30 samples | 0 to 1, 3 samples with errors | no lost rail of the deck reached 10 ps past vdd/2 in those 3, so the group is unjudged |
 
-A run takes two to three times the row's 10 s budget, about 170 time points a handshake at about
-15 ms each, most of them in the alarm block and the latches. The three fs_hot samples
-with an error count an unjudged group, so the deck's lost rails are still too short for them.
+No clean word and no 200 ns hold pulled flag_n low or raised the alarm in any of the 60 samples.
+Earlier runs of the same deck took 21 to 33 s of user time a run, two to three times the row's 10 s
+budget, about 170 time points a handshake at about 15 ms each, most of them in the alarm block
+and the latches.
 
 ### Upsets bench
 
