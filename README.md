@@ -300,7 +300,7 @@ signoff's fixed seeds, on commit fee7a93's design and decks (the tt run with `-j
 | Corner | Runs | errors | Missed |
 |---|---|---|---|
 | tt | 1 | 1 | a lost rail of 11.2 ps |
-| ff_hot | 30 samples | 0 to 2, 20 samples with errors | a lost rail of 12.5 to 19.9 ps in 19 samples, a lost rail whose flag_n rose 147.6 ps before ack fell in one |
+| ff_hot | 30 samples | 0 to 2, 20 samples with errors | the first lost rail of the deck, 10.0 to 20.2 ps past vdd/2, in 19 samples (and the second in one of them), and in one more a lost rail of 18.4 ps whose flag_n rose again 651 ps before ack fell |
 | fs_hot | 30 samples | 0 to 1, 3 samples with errors | no lost rail of the deck reached 10 ps past vdd/2 in those 3, so the group is unjudged |
 
 No clean word and no 200 ns hold pulled flag_n low or raised the alarm in any of the 60 samples.
