@@ -171,7 +171,7 @@ leaves its runs in `build/sweeps/`.
 | `make tt`, `make ss_cold`, `make ff_hot`, `make sf_cold`, `make fs_hot` | vectors, timing and startup at that corner, without mismatch |
 | `make crossings` | upsets, vectors and charge at the five crossings, startup at two, then `doc/crossings.rst`'s table |
 | `make checker` | the checker's whole glitch table at the five corners and both supply crossings, then `doc/checker_sweep.rst` |
-| `make mismatch` | the whole charge deck over 30 fixed seeds at tt, then `doc/mismatch.rst`'s table (about 2 hours of CPU) |
+| `make mismatch` | the whole charge deck over 30 fixed seeds at tt, then `doc/mismatch.rst`'s table (about 5 hours of CPU with the bounded charge step) |
 | `make layout` | the plane's GDS |
 | `make alarm` | the alarm block's Yosys netlist and its SPICE netlist of kit cells in `build/alarm/` |
 | `make logic` | the alarm's logic bench and reset test in Icarus (tb/) |
