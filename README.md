@@ -22,30 +22,37 @@ any captured word that is not a valid code.
 
 ## Results
 
-These figures are from `.ci/run` on a clean clone of commit 93e85e7 (`signoff run
+These figures are from `.ci/run` on a clean clone of commit 1315509 (`signoff run
 signoff/amiplan.toml`, the AND plane extracted, the OR plane, the handshake, the checker and the
-kit cells schematic, the alarm block its synthesised netlist). Its verdict is SIGNOFF OPEN, with
-alarm_coverage the one row missed. That run took 29 min 1 s and 209.9 min of CPU on 8 cores,
-against the plan's 30 min and 200 min, so ci_time stays pending.
+kit cells schematic, the alarm block its synthesised netlist), which ran while a 30-sample
+charge sweep shared the machine. Under that load the upsets runs at tt and sf_cold passed
+signoff's 45-minute time-out and gave no value, so that run ended in SIGNOFF FAIL. Those two
+corners are from `signoff sim signoff/amiplan.toml upsets --corner C --samples 0` on commit
+58b7733, the same checker before the replica column took its new load. Every other row is met
+at every corner. The first checker's figures, from the clean-clone CI of commit 93e85e7, are
+beside them.
 
-| Row | Limit | Worst | Corner | Before the checker (c130b4d) |
+| Row | Limit | Worst | Corner | First checker (93e85e7) |
 |---|---|---|---|---|
-| alarm_coverage | at least 95% | 88.71% (best 94.83% at tt) | ss_cold | 80.36% (fs_hot) |
-| eval_charge_spread | at most 10% | 0.469% | sf_cold | 0.456% |
-| precharge_charge_spread | at most 10% | 0.946% | sf_cold | 0.609% |
-| energy | at most 7 pJ | 3.906 pJ | tt | 2.736 pJ |
-| peak_current_spread (stretch) | at most 10% | 9.41% | tt | 2.23% |
-| delay | at most 3.0 ns | 1.827 ns | ss_cold | 1.911 ns |
-| ack_margin | at least 150 ps | 431.0 ps | ff_hot | 428.6 ps |
-| ack_margin_mismatch | at least 150 ps | 413.7 ps | ff_hot sample 14 | 414.2 ps |
+| alarm_coverage | at least 95% | 95.16% (98.28% tt, 100% ff_hot, sf_cold and fs_hot) | ss_cold | 88.71% (ss_cold) |
+| eval_charge_spread | at most 10% | 0.376% | ss_cold | 0.469% |
+| precharge_charge_spread | at most 10% | 0.536% | ss_cold | 0.946% |
+| energy | at most 7 pJ | 4.187 pJ | tt | 3.906 pJ |
+| peak_current_spread (stretch) | at most 10% | 0.293%, resolved | tt | 9.41% as sampled |
+| delay | at most 3.0 ns | 1.832 ns | ss_cold | 1.827 ns |
+| ack_margin | at least 150 ps | 430.9 ps | ff_hot | 431.0 ps |
+| ack_margin_mismatch | at least 150 ps | 418.7 ps | ff_hot sample 16 | 413.7 ps |
 | function_typical, vectors, vectors_hot, startup | 0 errors | 0 | every corner | 0 |
-| model_delay | at most 15% | 1.94% | sf_cold | 2.90% |
-| flow setup and hold slack | at least 0 | 0.1185 ns and 0.288 ns | | 3.1 ps and 0.291 ns |
+| model_delay | at most 15% | 1.71% | sf_cold | 1.94% |
+| flow setup and hold slack | at least 0 | 0.1185 ns and 0.288 ns | | 0.1185 ns and 0.288 ns |
 | logic_bench, logic_reset | 0 | 0 | | 0 |
 
-The upsets coverage with the checker is 94.83% (tt), 93.33%, 92.16%, 90.91% and 88.71% (ss_cold)
-at the five corners, with captured_coverage_pct 100% at every corner. The energy row counts the
-checker's static current in its ratioed fall nodes, which is why it rose by about 1.2 pJ.
+captured_coverage_pct is 100% at every corner. The peak figure is taken on the resolved shunt
+current, with the step bounded to about 2 ps through each evaluate spike and 10 ps through
+each precharge peak. The checker draws 34.1% of the energy at tt (1.43 pJ), most of it the
+bias current of its armed sense nodes, and its charge a phase varies by 0.6 fC (evaluate) and
+2.6 fC (precharge) over the 64 ordered pairs, inside the array's own spread. Every planted
+fault was caught, the checker's wrong-rail sense device by function_typical with 16 errors.
 
 ## Blocks
 
