@@ -182,19 +182,16 @@ about 50 ps of its first crossing is not flagged there
 Results
 -------
 
-The figures in this section predate the checker. They describe the array with
-the gate-level detectors that it replaced, and the figures of the array with
-the checker are in the README's Results table, from the CI run that it names.
-
-Every figure below is from ``signoff run signoff/amiplan.toml -j 6`` on
-commit c130b4d in a clean clone, except the charge bench at ss_cold. That run
-stopped before its last vector in the full run, which therefore ended in
-SIGNOFF FAIL, and its figures are from ``signoff sim signoff/amiplan.toml
-charge --corner ss_cold`` on commit d192ca2, which lengthens the stop time
-and changes nothing else (doc/failures.rst, "Charge run cut short at
-ss_cold"). In every transistor bench the AND plane and its
-buffers are Magic's capacitance extraction of the drawn layout, while the OR
-plane, the handshake and the kit cells stay schematic with estimated wire
+The figures in this section are from ``.ci/run`` on a clean clone of commit
+1315509, which ran ``signoff run signoff/amiplan.toml`` while a 30-sample
+charge sweep shared the machine. Under that load the upsets runs at tt and
+sf_cold passed signoff's 45-minute time-out and gave no value, so their
+coverage figures are from ``signoff sim signoff/amiplan.toml upsets --corner
+C --samples 0`` on commit 58b7733, the same checker before the replica column
+took its new load. The first checker's figures are from the clean-clone CI of
+commit 93e85e7. In every transistor bench the AND plane and its buffers are
+Magic's capacitance extraction of the drawn layout, while the OR plane, the
+handshake, the checker and the kit cells stay schematic with estimated wire
 loads, and the alarm block is its synthesised netlist of kit cells. signoff
 reports these rows as met on the schematic for that reason. The model rows
 compare the model with one extracted-plane run of the array.
@@ -206,109 +203,95 @@ mismatch samples at each corner for the mismatch row.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 12 16 12 14
+   :widths: 40 14 22 24
 
    * - Row
      - Limit
      - Worst, corner
-     - tt
-     - Source
+     - First checker (93e85e7)
    * - Function at tt, eight vectors (function_typical)
      - 0 errors
      - 0
      - 0
-     - extracted plane
    * - Function at every corner, evaluate held 200 ns (vectors)
      - 0 errors
      - 0, every corner
      - 0
-     - extracted plane
    * - The same at 125 C (vectors_hot)
      - 0 errors
      - 0, every corner
      - 0
-     - extracted plane
    * - Req rise to the last valid output (delay)
      - at most 3.0 ns
-     - 1.911 ns, ss_cold
-     - 1.234 ns
-     - extracted plane
+     - 1.832 ns, ss_cold
+     - 1.827 ns
    * - Ack rise after the last valid output (ack_margin)
      - at least 150 ps
-     - 428.6 ps, ff_hot
-     - 541.4 ps
-     - extracted plane
+     - 430.9 ps, ff_hot
+     - 431.0 ps
    * - The same under mismatch (ack_margin_mismatch)
      - at least 150 ps
-     - 414.2 ps, ff_hot sample 14
-     - 516.6 ps
-     - extracted plane
+     - 418.7 ps, ff_hot sample 16
+     - 413.7 ps
    * - Evaluate-phase charge spread, 64 ordered pairs (eval_charge_spread)
      - at most 10%
-     - 0.456%, ff_hot
-     - 0.416%
-     - extracted plane
+     - 0.376%, ss_cold
+     - 0.469%
    * - Precharge-phase charge spread (precharge_charge_spread)
      - at most 10%
-     - 0.609%, ss_cold
-     - 0.443%
-     - extracted plane
+     - 0.536%, ss_cold
+     - 0.946%
    * - Energy per full handshake, 1.8 V, 27 C (energy)
      - at most 7 pJ
-     -
-     - 2.736 pJ
-     - extracted plane
+     - 4.187 pJ
+     - 3.906 pJ
    * - Peak supply-current spread, stretch (peak_current_spread)
      - at most 10%
-     -
-     - 2.23%
-     - extracted plane
+     - 0.293%, resolved
+     - 9.41%, as sampled
    * - Power-up and stored states (startup)
      - 0 errors
      - 0, every corner
      - 0
-     - extracted plane
    * - Alarm coverage of output-changing upsets (alarm_coverage)
      - at least 95%
-     - 80.36%, fs_hot (missed)
-     - 86.21%
-     - extracted plane and alarm netlist
+     - 95.16%, ss_cold
+     - 88.71%, ss_cold
    * - Model delay against the array (model_delay)
      - at most 15%
-     - 2.90%, sf_cold
-     - 1.11%
-     - model against extracted plane
+     - 1.71%, sf_cold
+     - 1.94%
    * - Alarm logic bench (logic_bench)
      - 0 failures
-     -
      - 0
-     - RTL and netlist in Icarus
+     - 0
    * - Alarm outputs unknown after reset (logic_reset)
      - 0
-     -
      - 0
-     - RTL and netlist in Icarus
+     - 0
    * - Alarm block after the stock flow (flow_violations)
      - 0
-     -
      - 0
-     - routed alarm block
+     - 0
    * - Setup slack, slow and fast Liberty, 5% derate (flow_setup_slack)
      - at least 0 ns
-     -
-     - 0.0031 ns
-     - routed alarm block
+     - 0.1185 ns
+     - 0.1185 ns
    * - Hold slack (flow_hold_slack)
      - at least 0 ns
-     -
-     - 0.2909 ns
-     - routed alarm block
+     - 0.288 ns
+     - 0.288 ns
 
-Alarm coverage is the one row that is not met. Its misses are listed under
-Upsets below.
+Every row is met. Alarm coverage is 98.28% at tt, 95.16% at ss_cold and 100%
+at ff_hot, sf_cold and fs_hot, with captured_coverage_pct 100% everywhere. Its
+misses are listed in the README's upsets section.
 
 Per corner
 ~~~~~~~~~~
+
+The upsets rows at tt and sf_cold read "not run" because the CI run gave them
+no value. The signoff sim runs on commit 58b7733 gave 58 output-changing
+pulses and one miss at tt (98.28%), and 60 and none at sf_cold.
 
 .. list-table::
    :header-rows: 1
@@ -320,29 +303,29 @@ Per corner
      - sf_cold
      - fs_hot
    * - delay_ns
-     - 1.234
-     - 1.911
-     - 0.940
-     - 1.633
-     - 1.132
+     - 1.200
+     - 1.832
+     - 0.935
+     - 1.594
+     - 1.101
    * - ack_margin_ps
-     - 541.4
-     - 818.2
-     - 428.6
-     - 727.6
-     - 496.1
+     - 546.0
+     - 818.4
+     - 430.9
+     - 732.6
+     - 498.6
    * - worst ack_margin_ps of 30 mismatch samples
-     - 516.6
-     - 770.1
-     - 414.2
-     - 683.5
-     - 471.8
+     - 531.0
+     - 797.0
+     - 418.7
+     - 707.0
+     - 483.1
    * - ack_fall_margin_ps
-     - 682.0
-     - 1167.3
-     - 506.7
-     - 1176.2
-     - 604.3
+     - 675.2
+     - 1156.7
+     - 503.3
+     - 1169.0
+     - 597.9
    * - Kept-line droop, % of vdd
      - 11.0
      - 10.5
@@ -350,71 +333,101 @@ Per corner
      - 10.2
      - 11.4
    * - eval_spread_pct
-     - 0.416
-     - 0.407
-     - 0.456
-     - 0.450
-     - 0.386
+     - 0.089
+     - 0.376
+     - 0.130
+     - 0.308
+     - 0.197
    * - precharge_spread_pct
-     - 0.443
-     - 0.609
-     - 0.201
-     - 0.528
-     - 0.277
+     - 0.292
+     - 0.536
+     - 0.244
+     - 0.491
+     - 0.204
    * - Evaluate charge, fC
-     - 606.3
-     - 513.7
-     - 740.5
-     - 507.7
-     - 733.8
+     - 1147.0
+     - 938.6
+     - 1396.9
+     - 895.9
+     - 1467.3
    * - Precharge charge, fC
-     - 913.6
-     - 819.3
-     - 1074.2
-     - 835.2
-     - 1073.2
+     - 1179.2
+     - 1030.7
+     - 1399.3
+     - 1026.2
+     - 1424.7
    * - Energy a handshake, pJ
-     - 2.736
-     - 2.159
-     - 3.593
-     - 2.175
-     - 3.578
+     - 4.187
+     - 3.190
+     - 5.536
+     - 3.114
+     - 5.726
+   * - peak_spread_pct, resolved
+     - 0.29
+     - 0.56
+     - 0.48
+     - 0.74
+     - 0.33
+   * - peak_lp_spread_pct, 50 ps low-pass
+     - 0.14
+     - 0.26
+     - 0.12
+     - 0.28
+     - 0.17
+   * - Checker's share of the energy, %
+     - 34.1
+     - 31.6
+     - 34.7
+     - 29.3
+     - 37.2
+   * - coverage_pct
+     - not run
+     - 95.16
+     - 100.00
+     - not run
+     - 100.00
+   * - captured_coverage_pct
+     - not run
+     - 100
+     - 100
+     - not run
+     - 100
+   * - Output-changing pulses
+     - not run
+     - 62
+     - 51
+     - not run
+     - 55
+   * - Missed pulses
+     - not run
+     - 3
+     - 0
+     - not run
+     - 0
    * - Model delay, ns
-     - 1.245
-     - 1.932
-     - 0.949
-     - 1.658
-     - 1.137
-   * - Array delay in the model bench, ns
-     - 1.234
-     - 1.911
+     - 1.197
+     - 1.828
      - 0.940
-     - 1.633
-     - 1.132
+     - 1.596
+     - 1.098
+   * - Array delay in the model bench, ns
+     - 1.200
+     - 1.832
+     - 0.935
+     - 1.594
+     - 1.101
    * - delay_error_pct
-     - 1.11
-     - 2.43
-     - 1.16
-     - 2.90
-     - 0.81
+     - 0.24
+     - 1.22
+     - 0.49
+     - 1.71
+     - 0.26
    * - charge_error_pct
-     - 2.35
-     - 2.17
-     - 1.04
-     - 1.94
-     - 2.42
-   * - Ack peak during reset, 1 ns vdd ramp, mV
-     - 10.5
-     - 9.1
-     - 13.3
-     - 7.3
-     - 15.9
-   * - Eval peak during reset, 1 ns vdd ramp, mV
-     - 53.8
-     - 50.1
-     - 60.5
-     - 33.3
-     - 76.5
+     - 3.52
+     - 5.85
+     - 2.14
+     - 8.03
+     - 2.32
 
 The model's charge error is the worst over the eight vectors and both
 phases. Its evaluate charge is within 0.3% of the array's at every corner,
@@ -478,7 +491,9 @@ handshake and a reset. Pulses are drawn with a fixed seed and aimed at every
 node class that can change an output, weighted by its count of nodes. A pulse
 is caught when the alarm is above vlogic/2 by the clean handshake's ack rise
 plus 0.687 ns, the Liberty clock-to-output time of the sticky register at the
-slow corner.
+slow corner. The runs are ``signoff sim signoff/amiplan.toml upsets --corner C
+--samples 0`` on commit 58b7733. The CI run above gave the same figures at
+ss_cold, ff_hot and fs_hot.
 
 .. list-table::
    :header-rows: 1
@@ -487,37 +502,41 @@ slow corner.
      - Output-changing
      - Caught
      - coverage_pct
+     - captured_coverage_pct
      - Narrowest glitch caught
    * - tt
      - 58
-     - 50
-     - 86.21
-     - 78.9 ps
+     - 57
+     - 98.28
+     - 100
+     - 51.5 ps
    * - ss_cold
-     - 58
-     - 52
-     - 89.66
-     - 106.3 ps
-   * - ff_hot
-     - 52
-     - 44
-     - 84.62
-     - 69.7 ps
-   * - sf_cold
+     - 62
      - 59
+     - 95.16
+     - 100
+     - 73.2 ps
+   * - ff_hot
      - 51
-     - 86.44
-     - 81.3 ps
+     - 51
+     - 100
+     - 100
+     - 36.3 ps
+   * - sf_cold
+     - 60
+     - 60
+     - 100
+     - 100
+     - 38.4 ps
    * - fs_hot
-     - 56
-     - 45
-     - 80.36
-     - 80.6 ps
+     - 55
+     - 55
+     - 100
+     - 100
+     - 16.8 ps
 
-No pulse gave a hang, a late catch or a stuck alarm. Every miss is a glitch
-on an output rail that is past vdd/2 for under about 220 ps while req is high.
-The table lists each miss with its pulse, node, class, vector, start after
-req, charge and the time that its rail spent past vdd/2.
+No pulse gave a hang, a late catch or a stuck alarm. The four misses are
+listed below with the time that their rail spent past vdd/2.
 
 .. list-table::
    :header-rows: 1
@@ -531,341 +550,51 @@ req, charge and the time that its rail spent past vdd/2.
      - Charge
      - Past vdd/2
    * - tt
-     - 104
-     - xdut.xpt.col
-     - discharged_column
-     - 6
-     - 1.507 ns
-     - 48.1 fC
-     - 98 ps (p_t reaching 0.16 V)
-   * - tt
-     - 112
-     - xdut.xdt.col
-     - discharged_column
-     - 6
-     - 2.518 ns
-     - 57.6 fC
-     - 89 ps (d_t reaching 0.50 V)
-   * - tt
-     - 119
-     - p_t
-     - high_output
-     - 1
-     - 2.720 ns
-     - 36.1 fC
-     - 84 ps (p_t reaching 0.46 V)
-   * - tt
-     - 124
-     - s_f
-     - high_output
-     - 5
-     - 2.659 ns
-     - 39.0 fC
-     - 92 ps (s_f reaching 0.28 V)
-   * - tt
-     - 127
-     - s_t
-     - high_output
-     - 4
-     - 1.261 ns
-     - 40.8 fC
-     - 96 ps (s_t reaching 0.59 V)
-   * - tt
-     - 131
-     - d_t
-     - low_output
-     - 1
-     - 1.036 ns
-     - 48.1 fC
-     - 60 ps (d_t reaching 1.15 V)
-   * - tt
-     - 134
-     - s_t
-     - low_output
-     - 0
-     - 2.203 ns
-     - 51.1 fC
-     - 74 ps (s_t reaching 1.49 V)
-   * - tt
      - 141
      - d_f
      - low_output
      - 5
-     - 1.686 ns
+     - 1.745 ns
      - 40.1 fC
-     - 31 ps (d_f reaching 0.95 V)
+     - 23 ps (d_f reaching 0.92 V)
    * - ss_cold
-     - 125
-     - s_f
+     - 121
+     - p_f
      - high_output
-     - 5
-     - 1.989 ns
-     - 27.5 fC
-     - 99 ps (s_f reaching 0.49 V)
-   * - ss_cold
-     - 130
-     - s_f
-     - low_output
-     - 4
-     - 2.324 ns
-     - 48.1 fC
-     - 84 ps (s_f reaching 1.12 V)
-   * - ss_cold
-     - 131
-     - d_t
-     - low_output
-     - 1
-     - 1.183 ns
-     - 48.1 fC
-     - 99 ps (d_t reaching 1.71 V)
+     - 0
+     - 1.853 ns
+     - 29.0 fC
+     - 126 ps (p_f reaching 0.19 V)
    * - ss_cold
      - 132
      - s_t
      - low_output
      - 6
-     - 0.815 ns
+     - 0.808 ns
      - 43.9 fC
-     - 55 ps (s_t reaching 0.94 V)
+     - 45 ps (s_t reaching 0.89 V)
    * - ss_cold
      - 138
      - d_t
      - low_output
      - 0
-     - 2.821 ns
+     - 3.177 ns
      - 42.2 fC
-     - 53 ps (d_t reaching 0.95 V)
-   * - ss_cold
-     - 141
-     - d_f
-     - low_output
-     - 5
-     - 1.696 ns
-     - 40.1 fC
-     - 79 ps (d_f reaching 1.39 V)
-   * - ff_hot
-     - 105
-     - xdut.xst.col
-     - discharged_column
-     - 7
-     - 1.623 ns
-     - 50.4 fC
-     - 73 ps (s_t reaching 0.34 V)
-   * - ff_hot
-     - 117
-     - s_f
-     - high_output
-     - 6
-     - 2.529 ns
-     - 51.6 fC
-     - 74 ps (s_f reaching 0.79 V)
-   * - ff_hot
-     - 119
-     - p_t
-     - high_output
-     - 1
-     - 2.718 ns
-     - 36.1 fC
-     - 17 ps (p_t reaching 0.98 V)
-   * - ff_hot
-     - 122
-     - d_f
-     - high_output
-     - 2
-     - 2.908 ns
-     - 53.5 fC
-     - 90 ps (d_f reaching 0.64 V)
-   * - ff_hot
-     - 124
-     - s_f
-     - high_output
-     - 5
-     - 2.651 ns
-     - 39.0 fC
-     - 48 ps (s_f reaching 0.83 V)
-   * - ff_hot
-     - 128
-     - d_t
-     - high_output
-     - 6
-     - 2.118 ns
-     - 47.5 fC
-     - 83 ps (d_t reaching 0.47 V)
-   * - ff_hot
-     - 134
-     - s_t
-     - low_output
-     - 0
-     - 2.156 ns
-     - 51.1 fC
-     - 47 ps (s_t reaching 1.15 V)
-   * - ff_hot
-     - 139
-     - p_f
-     - low_output
-     - 2
-     - 1.948 ns
-     - 52.2 fC
-     - 58 ps (p_f reaching 1.36 V)
-   * - sf_cold
-     - 105
-     - xdut.xst.col
-     - discharged_column
-     - 7
-     - 1.681 ns
-     - 50.4 fC
-     - 158 ps (s_t reaching -0.06 V)
-   * - sf_cold
-     - 113
-     - xdut.xdt.col
-     - discharged_column
-     - 7
-     - 1.995 ns
-     - 55.2 fC
-     - 125 ps (d_t reaching 0.21 V)
-   * - sf_cold
-     - 114
-     - xdut.xpt.col
-     - discharged_column
-     - 1
-     - 1.684 ns
-     - 41.2 fC
-     - 125 ps (p_t reaching 0.01 V)
-   * - sf_cold
-     - 121
-     - p_f
-     - high_output
-     - 0
-     - 1.670 ns
-     - 29.0 fC
-     - 144 ps (p_f reaching 0.01 V)
-   * - sf_cold
-     - 125
-     - s_f
-     - high_output
-     - 5
-     - 1.937 ns
-     - 27.5 fC
-     - 104 ps (s_f reaching 0.47 V)
-   * - sf_cold
-     - 129
-     - s_f
-     - high_output
-     - 3
-     - 1.695 ns
-     - 52.7 fC
-     - 220 ps (s_f reaching -0.87 V)
-   * - sf_cold
-     - 131
-     - d_t
-     - low_output
-     - 1
-     - 1.172 ns
-     - 48.1 fC
-     - 70 ps (d_t reaching 1.28 V)
-   * - sf_cold
-     - 141
-     - d_f
-     - low_output
-     - 5
-     - 1.661 ns
-     - 40.1 fC
-     - 47 ps (d_f reaching 1.00 V)
-   * - fs_hot
-     - 104
-     - xdut.xpt.col
-     - discharged_column
-     - 6
-     - 1.518 ns
-     - 48.1 fC
-     - 52 ps (p_t reaching 0.71 V)
-   * - fs_hot
-     - 112
-     - xdut.xdt.col
-     - discharged_column
-     - 6
-     - 2.624 ns
-     - 57.6 fC
-     - 12 ps (d_t reaching 0.95 V)
-   * - fs_hot
-     - 117
-     - s_f
-     - high_output
-     - 6
-     - 2.651 ns
-     - 51.6 fC
-     - 65 ps (s_f reaching 0.83 V)
-   * - fs_hot
-     - 122
-     - d_f
-     - high_output
-     - 2
-     - 3.032 ns
-     - 53.5 fC
-     - 81 ps (d_f reaching 0.70 V)
-   * - fs_hot
-     - 123
-     - d_f
-     - high_output
-     - 4
-     - 2.683 ns
-     - 51.5 fC
-     - 85 ps (d_f reaching 0.52 V)
-   * - fs_hot
-     - 124
-     - s_f
-     - high_output
-     - 5
-     - 2.774 ns
-     - 39.0 fC
-     - 43 ps (s_f reaching 0.88 V)
-   * - fs_hot
-     - 128
-     - d_t
-     - high_output
-     - 6
-     - 2.239 ns
-     - 47.5 fC
-     - 78 ps (d_t reaching 0.54 V)
-   * - fs_hot
-     - 129
-     - s_f
-     - high_output
-     - 3
-     - 1.768 ns
-     - 52.7 fC
-     - 86 ps (s_f reaching 0.59 V)
-   * - fs_hot
-     - 131
-     - d_t
-     - low_output
-     - 1
-     - 1.006 ns
-     - 48.1 fC
-     - 63 ps (d_t reaching 1.25 V)
-   * - fs_hot
-     - 134
-     - s_t
-     - low_output
-     - 0
-     - 2.276 ns
-     - 51.1 fC
-     - 78 ps (s_t reaching 1.53 V)
-   * - fs_hot
-     - 141
-     - d_f
-     - low_output
-     - 5
-     - 1.714 ns
-     - 40.1 fC
-     - 33 ps (d_f reaching 1.02 V)
+     - 51 ps (d_t reaching 0.91 V)
+
+The three low_output misses are wrong rails that only just pass vdd/2, too
+little to discharge their rise nodes past the reader's threshold. The
+high_output miss is a rail pushed back down about 50 ps after its first
+vdd/2 crossing, before its pair had armed.
 
 Plots
 ~~~~~
 
 ``scripts/plot_datasheet.py`` draws the first three plots from the run
-folders of the run above (``python3 scripts/plot_datasheet.py
+folders of a signoff run (``python3 scripts/plot_datasheet.py
 build/signoff/amiplan/spec doc``), and ``scripts/plot_layout.py`` draws the
-plane from its GDS.
+plane from its GDS. The three plots were drawn at commit ee47c35, before the
+checker, and were not drawn again for the second checker.
 
 .. figure:: supply_current.png
 
@@ -894,18 +623,14 @@ specification's ranges allow (ff at 1.62 V and 125 C, ff at 1.98 V and -40 C,
 ss at 1.62 V and 125 C, vlogic 1.62 V with vdd 1.98 V, and vlogic 1.98 V with
 vdd 1.62 V). doc/crossings.rst has the tables and commands.
 
-- Vectors and startup with the alarm block, on commit 96abcdf: 0 errors at
-  all five crossings, counting any raised alarm as an error.
-- Vectors and charge before the alarm block, on commit 6e6c513: 0 errors, and
-  charge spreads of at most 0.278% in evaluate and 0.633% in precharge.
-- Upsets on commit 443e7f5, whose alarm differs only in its loaded flag:
-  coverage_pct of 76.5% (vlogic 1.62 V with vdd 1.98 V, the worst) to 89.1%
-  (ff at 1.62 V and 125 C), with no hang and no stuck alarm.
+- Upsets, vectors, charge and startup with the second checker, on commit
+  ec528bb: 0 vectors and startup errors, charge spreads of at most 0.199% in
+  evaluate and 0.303% in precharge, and coverage_pct of 100% at four
+  crossings and 96.77% at vlogic 1.98 V with vdd 1.62 V.
 
 Over 30 fixed seeds at tt, the whole charge deck gave a worst evaluate spread
-of 0.325% (seed 4) and a worst precharge spread of 3.655% (seed 10), on commit
-6e6c513 before the alarm block was added (``make mismatch``,
-doc/mismatch.rst).
+of 0.796% (seed 30) and a worst precharge spread of 2.881% (seed 23), on commit
+ec528bb with the second checker (``make mismatch``, doc/mismatch.rst).
 
 Area
 ----
