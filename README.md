@@ -459,30 +459,33 @@ true rails and one false rail. The checker's charge therefore depends slightly o
 
 ## CPU time
 
-`.ci/run` on a fresh clone of commit aaee645, with HOME empty, took 44 min 36 s on 8 cores
-and 224 min 32 s of CPU (user time), against the 30 minutes that CI aims at. For its first
-20 minutes one or two other ngspice runs shared the machine. `signoff run
-signoff/and_plane.toml` took under a minute of it, the spec check of `signoff/amiplan.toml`
-2483 s and its three planted faults 160 s.
+`.ci/run` on a clean clone of commit 1315509, with HOME empty, took 68 min 15 s and 296.4 min of
+CPU on 8 cores, against the plan's 30 minutes and 200 minutes of CPU. A 30-sample charge sweep
+with `-j 8` ran beside it for its first hour, so both figures are far above what the same run
+takes alone, and the upsets runs at tt and sf_cold passed signoff's 45-minute time-out. No clean
+figure of this design has been taken yet, and ci_time stays in `signoff/pending`.
 
-| Bench | Runs in CI | Seconds a run in CI, median (range) | Minutes in all | Budget a run |
-|---|---|---|---|---|
-| upsets | 5 | 759 (736 to 1138) | 70.2 | 400 s |
-| charge | 5 | 276 (246 to 327) | 23.9 | 240 s |
-| timing | 155 | 51 (33 to 73) | 132.2 | 22 s |
-| vectors | 10 | 73 (64 to 94) | 12.5 | 60 s |
-| startup | 5 | 42 (39 to 51) | 3.6 | 30 s |
-| model | 5 | 54 (52 to 64) | 4.7 | 60 s |
-| flow | 1 | 54 | 0.9 | 600 s |
-| logic | 1 | under 1 | 0.0 | 60 s |
-| faults (vectors_hot at five corners, function_typical, logic_bench) | 7 | 53 (1 to 57) | 5.3 | |
+A timing run at tt, run on its own deck in a scratch folder with ngspice's `rusage all`, takes
+about 43 s of user time: 10,954 Newton iterations over 2,514 time points, 694 of them rejected.
+Device evaluation takes 71 to 74% of it, the matrix factor 12%, and parsing the netlist a fixed
+3.9 s. The step stays near 22 ps through every handshake, set by the truncation-error check, and
+no node forces tiny steps. Paired runs started side by side gave these shares:
 
-The seconds are the time from each run's deck to its measurement in that CI run, while eight
-runs share the cores, so they add up to more than the CPU time. Two timing calls at tt, run side by
-side, took 49.5 s of user time with the alarm block's first netlist (commit 83bb3bb) and 39.4 s
-without it (commit 2e07c56), so the alarm block costs every bench about a quarter more. The upsets runs carry 150 pulses in one transient each,
-and the slowest of them (sf_cold) sets the end of the CI run. Budgets are listed in the plan
-of the design, and the runs over them are recorded in `signoff/pending`.
+| Deck change (scratch copies only) | User CPU |
+|---|---|
+| as signed off | 43.3 s |
+| alarm block replaced by its Liberty pin capacitances | 27.8 s |
+| checker replaced by its gate loads | 39.1 to 43.7 s |
+| only ack and done saved | no change beyond the load's noise |
+
+The alarm block, 358 of the run's 1,180 transistors, takes about a third of every bench, and 276
+of those transistors are its six dfstp_1 and three dfrtp_1 flip-flops. Stopping at the last ack
+fall changed no figure at tt but lost a check at the cold corner, and `bypass=1` moved edges by up
+to 1.3 ps, so neither was kept. ngspice lowers any trtol above 1 to 1 in a deck with XSPICE
+devices, so the `trtol` of the driver benches has no effect. In the upsets bench, which has no
+XSPICE devices, 45% of a slot's time points fall in the precharge and clean handshake after the
+pulse. The charge deck now bounds its step through every peak, which costs it about 30% more
+time points. The lever that is left is the design of the alarm block's capture.
 
 ## Files
 
