@@ -183,13 +183,8 @@ Results
 -------
 
 The figures in this section are from ``.ci/run`` on a clean clone of commit
-1315509, which ran ``signoff run signoff/amiplan.toml`` while a 30-sample
-charge sweep shared the machine. Under that load the upsets runs at tt and
-sf_cold passed signoff's 45-minute time-out and gave no value, so their
-coverage figures are from ``signoff sim signoff/amiplan.toml upsets --corner
-C --samples 0`` on commit 58b7733, the same checker before the replica column
-took its new load. The first checker's figures are from the clean-clone CI of
-commit 93e85e7. In every transistor bench the AND plane and its buffers are
+f3d69ae (``signoff run signoff/amiplan.toml``). The first checker's figures
+are from the clean-clone CI of commit 93e85e7. In every transistor bench the AND plane and its buffers are
 Magic's capacitance extraction of the drawn layout, while the OR plane, the
 handshake, the checker and the kit cells stay schematic with estimated wire
 loads, and the alarm block is its synthesised netlist of kit cells. signoff
@@ -282,16 +277,12 @@ mismatch samples at each corner for the mismatch row.
      - 0.288 ns
      - 0.288 ns
 
-Every row is met. Alarm coverage is 98.28% at tt, 95.16% at ss_cold and 100%
+Its verdict is SIGNOFF PASS, and every row is met. Alarm coverage is 98.28% at tt, 95.16% at ss_cold and 100%
 at ff_hot, sf_cold and fs_hot, with captured_coverage_pct 100% everywhere. Its
 misses are listed in the README's upsets section.
 
 Per corner
 ~~~~~~~~~~
-
-The upsets rows at tt and sf_cold read "not run" because the CI run gave them
-no value. The signoff sim runs on commit 58b7733 gave 58 output-changing
-pulses and one miss at tt (98.28%), and 60 and none at sf_cold.
 
 .. list-table::
    :header-rows: 1
@@ -381,28 +372,28 @@ pulses and one miss at tt (98.28%), and 60 and none at sf_cold.
      - 29.3
      - 37.2
    * - coverage_pct
-     - not run
+     - 98.28
      - 95.16
      - 100.00
-     - not run
+     - 100.00
      - 100.00
    * - captured_coverage_pct
-     - not run
      - 100
      - 100
-     - not run
+     - 100
+     - 100
      - 100
    * - Output-changing pulses
-     - not run
+     - 58
      - 62
      - 51
-     - not run
+     - 60
      - 55
    * - Missed pulses
-     - not run
+     - 1
      - 3
      - 0
-     - not run
+     - 0
      - 0
    * - Model delay, ns
      - 1.197
@@ -493,7 +484,7 @@ is caught when the alarm is above vlogic/2 by the clean handshake's ack rise
 plus 0.687 ns, the Liberty clock-to-output time of the sticky register at the
 slow corner. The runs are ``signoff sim signoff/amiplan.toml upsets --corner C
 --samples 0`` on commit 58b7733. The CI run above gave the same figures at
-ss_cold, ff_hot and fs_hot.
+every corner.
 
 .. list-table::
    :header-rows: 1

@@ -22,15 +22,13 @@ any captured word that is not a valid code.
 
 ## Results
 
-These figures are from `.ci/run` on a clean clone of commit 1315509 (`signoff run
+These figures are from `.ci/run` on a clean clone of commit f3d69ae (`signoff run
 signoff/amiplan.toml`, the AND plane extracted, the OR plane, the handshake, the checker and the
-kit cells schematic, the alarm block its synthesised netlist), which ran while a 30-sample
-charge sweep shared the machine. Under that load the upsets runs at tt and sf_cold passed
-signoff's 45-minute time-out and gave no value, so that run ended in SIGNOFF FAIL. Those two
-corners are from `signoff sim signoff/amiplan.toml upsets --corner C --samples 0` on commit
-58b7733, the same checker before the replica column took its new load. Every other row is met
-at every corner. The first checker's figures, from the clean-clone CI of commit 93e85e7, are
-beside them.
+kit cells schematic, the alarm block its synthesised netlist), with nothing else on the machine.
+Its verdict for amiplan is SIGNOFF PASS, and every row is met at every corner. That run took 30 min 6 s
+and 226.2 min of CPU on 8 cores. The design is the same as in an earlier clean-clone run of commit
+1315509, which gave the same figures where it finished. The first checker's figures, from the
+clean-clone CI of commit 93e85e7, are beside them.
 
 | Row | Limit | Worst | Corner | First checker (93e85e7) |
 |---|---|---|---|---|
@@ -459,11 +457,10 @@ true rails and one false rail. The checker's charge therefore depends slightly o
 
 ## CPU time
 
-`.ci/run` on a clean clone of commit 1315509, with HOME empty, took 68 min 15 s and 296.4 min of
-CPU on 8 cores, against the plan's 30 minutes and 200 minutes of CPU. A 30-sample charge sweep
-with `-j 8` ran beside it for its first hour, so both figures are far above what the same run
-takes alone, and the upsets runs at tt and sf_cold passed signoff's 45-minute time-out. No clean
-figure of this design has been taken yet, and ci_time stays in `signoff/pending`.
+`.ci/run` on a clean clone of commit f3d69ae, with HOME empty and nothing else on the machine,
+took 30 min 6 s and 226.2 min of CPU on 8 cores, against the plan's 30 minutes and 200 minutes of CPU,
+so ci_time stays in `signoff/pending`. An earlier run of commit 1315509 beside a 30-sample charge
+sweep took 68 min 15 s and 296.4 min of CPU.
 
 A timing run at tt, run on its own deck in a scratch folder with ngspice's `rusage all`, takes
 about 43 s of user time: 10,954 Newton iterations over 2,514 time points, 694 of them rejected.
