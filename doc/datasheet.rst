@@ -466,12 +466,13 @@ windows, divided by the mean peak of that phase.
 The checker's own charge comes from a 0 V source in its vdd pin. The deck
 instantiates amiplan_probe, a copy of the array top that ``make build``
 writes from cells/amiplan.spice (scripts/charge_probe.py) with the checker's
-vdd on one added port; every device and every other net is the array's. At
-tt the checker draws 530.1 fC in evaluate (46.1% of the phase) and 285.3 fC in
-precharge (23.8%), 1.468 pJ or 34.7% of the energy a handshake. Its spread
-over the 64 pairs is 1.9 fC in evaluate and 4.8 fC in precharge, 0.17% and
-0.40% of the array's phase charge, against the array's own 0.148% and 0.398%.
-At fs_hot the shares are 49.4%, 24.8% and 37.3% (2.141 pJ).
+vdd on one added port; every device and every other net is the array's. In
+the clean-clone CI run of commit f3d69ae, at tt, the checker draws 529.0 fC in
+evaluate (46.1% of the phase) and 263.6 fC in precharge (22.4%), 1.427 pJ or
+34.1% of the energy a handshake. Its spread over the 64 pairs is 0.6 fC in
+evaluate and 2.6 fC in precharge, 0.05% and 0.22% of the array's phase
+charge, against the array's own 0.089% and 0.292%. At fs_hot the shares are
+49.3%, 24.7% and 37.2% (2.130 pJ).
 
 Upsets
 ~~~~~~
