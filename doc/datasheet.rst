@@ -11,8 +11,8 @@ functions of the dual-rail inputs a, b and c:
 
 Every evaluate phase discharges exactly seven of the eight minterm lines, the
 three miss lines and one column of each output pair, all into identical
-loads, so the array draws the same supply charge in every evaluate and
-precharge phase whatever the input vector. A 4-phase bundled-data handshake
+loads, so the array draws the same array-supply (vdd) charge in every
+evaluate and precharge phase whatever the input vector. A 4-phase bundled-data handshake
 sequences the array, and an alarm block on the logic supply flags a word that
 is not a valid code and a rail that moves while a request is open.
 
@@ -101,7 +101,8 @@ Ports
    * - vlogic
      - supply
      -
-     - Alarm block supply, which also holds ack and eval low during reset
+     - Alarm block supply, which also holds ack and eval low during reset.
+       Its charge follows the captured word and is not balanced
 
 Operation
 ---------
@@ -168,9 +169,10 @@ The checker runs on vdd. Its nodes precharge only while req and ack are both
 low, and its stacks stop at req fall, so a flag raised at the end of a request
 holds flag_n low until ack falls. No node is charged after arming, so the
 lost detector is blind only until the rise node and its reader have switched.
-The bias current flows only while its pair is armed, and one PMOS sets it
-whichever rail is high. Every rail drives the same cells: its output latch,
-its capture flip-flop's D pin, and 3.92 um of checker gate (its rise node's
+The bias current flows from the moment its pair arms until req falls (Results
+says what that means for the energy), and one PMOS sets it whichever rail is
+high. Every rail drives the same cells: its output latch, its capture
+flip-flop's D pin, and 3.92 um of checker gate (its rise node's
 2.5 um NMOS, its sense node's 1 um NMOS and its rise-node keeper's 0.42 um
 PMOS). The replica column carries the same load.
 
@@ -238,7 +240,7 @@ mismatch samples at each corner for the mismatch row.
      - 0.946%
    * - Energy per full handshake, 1.8 V, 27 C (energy)
      - at most 7 pJ
-     - 4.187 pJ
+     - 4.187 pJ, with req falling 300 ps after ack rises
      - 3.906 pJ
    * - Peak supply-current spread, stretch (peak_current_spread)
      - at most 10%
@@ -280,6 +282,12 @@ mismatch samples at each corner for the mismatch row.
 Its verdict is SIGNOFF PASS, and every row is met. Alarm coverage is 98.28% at tt, 95.16% at ss_cold and 100%
 at ff_hot, sf_cold and fs_hot, with captured_coverage_pct 100% everywhere. Its
 misses are listed in the README's upsets section.
+
+The energy figures hold for the charge bench's environment, which lowers req
+300 ps after ack rises. The checker's bias current flows until req falls, so
+the energy a handshake grows with every nanosecond that req stays high after
+ack, and an environment that holds req high for a 10 ns clock cycle takes it
+past the specification's 7 pJ.
 
 Per corner
 ~~~~~~~~~~
@@ -347,7 +355,7 @@ Per corner
      - 1399.3
      - 1026.2
      - 1424.7
-   * - Energy a handshake, pJ
+   * - Energy a handshake, pJ, req falling 300 ps after ack rises
      - 4.187
      - 3.190
      - 5.536

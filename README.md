@@ -2,8 +2,8 @@
 
 amiplan is a self-timed, power-balanced dynamic NOR-NOR programmable logic array on SKY130 for
 smart-card security controllers. It computes s = a xor b xor c, the majority d and the parity
-predictor p = s xor d of three dual-rail inputs, and it draws the same supply charge in every
-evaluate and precharge phase whatever the input vector. Every evaluate phase discharges exactly
+predictor p = s xor d of three dual-rail inputs, and it draws the same array-supply (vdd) charge
+in every evaluate and precharge phase whatever the input vector. Every evaluate phase discharges exactly
 seven of the eight minterm lines, the three miss lines and one column of each output pair, all
 into identical loads. A 4-phase bundled-data handshake sequences the array. A precharged checker
 on vdd watches the output rails while req is high and pulls flag_n low for a pair at 11 or a rail
@@ -52,6 +52,11 @@ bias current of its armed sense nodes, and its charge a phase varies by 0.6 fC (
 2.6 fC (precharge) over the 64 ordered pairs, inside the array's own spread. Every planted
 fault was caught, the checker's wrong-rail sense device by function_typical with 16 errors.
 
+The energy figures hold for the charge bench's environment, which lowers req 300 ps after ack
+rises. The checker's bias current flows from the moment a pair arms until req falls, so the
+energy a handshake grows with every nanosecond that req stays high after ack, and an environment
+that holds req high for a 10 ns clock cycle takes it past the specification's 7 pJ.
+
 ## Blocks
 
 The blocks are hand-written SPICE subcircuits in `cells/`, one block a file, with the reason
@@ -81,7 +86,7 @@ for every device size beside the device.
 | alarm | out | Sticky alarm on vlogic, cleared only by rst_n |
 | flag_n | out | The checker's flag on vdd, low from an upset until req and ack are both low; it must be wired to the alarm block's flag_n |
 | vdd vss | supply | Array supply and ground |
-| vlogic | supply | Alarm block supply, which also holds ack and eval low during reset |
+| vlogic | supply | Alarm block supply, which also holds ack and eval low during reset. Its charge follows the captured word and is not balanced |
 
 The rails must be set at least 200 ps before req rises and held until req falls. They return
 to the spacer after req falls, and rise to the next code only after ack has fallen. Bring
