@@ -10,9 +10,9 @@ functions of the dual-rail inputs a, b and c:
 - p = a'c + bc' + ab', the even-parity predictor, so that s xor d xor p = 0
 
 Every evaluate phase discharges exactly seven of the eight minterm lines, the
-three miss lines and one column of each output pair, all into identical
-loads, so the array draws the same array-supply (vdd) charge in every
-evaluate and precharge phase whatever the input vector. A 4-phase bundled-data handshake
+three miss lines and one column of each output pair, all into identical loads,
+so the array draws the same array-supply (vdd) charge in every evaluate and
+precharge phase whatever the input vector. A 4-phase bundled-data handshake
 sequences the array, and an alarm block on the logic supply flags a word that
 is not a valid code and a rail that moves while a request is open.
 
@@ -287,7 +287,8 @@ The energy figures hold for the charge bench's environment, which lowers req
 300 ps after ack rises. The checker's bias current flows until req falls, so
 the energy a handshake grows with every nanosecond that req stays high after
 ack, and an environment that holds req high for a 10 ns clock cycle takes it
-past the specification's 7 pJ.
+past the specification's 7 pJ (a tt run on the schematic with req high 10 ns
+in a 20 ns period; no committed bench repeats it).
 
 Per corner
 ~~~~~~~~~~

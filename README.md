@@ -3,12 +3,12 @@
 amiplan is a self-timed, power-balanced dynamic NOR-NOR programmable logic array on SKY130 for
 smart-card security controllers. It computes s = a xor b xor c, the majority d and the parity
 predictor p = s xor d of three dual-rail inputs, and it draws the same array-supply (vdd) charge
-in every evaluate and precharge phase whatever the input vector. Every evaluate phase discharges exactly
-seven of the eight minterm lines, the three miss lines and one column of each output pair, all
-into identical loads. A 4-phase bundled-data handshake sequences the array. A precharged checker
-on vdd watches the output rails while req is high and pulls flag_n low for a pair at 11 or a rail
-lost after its pair completed, and the alarm block on the logic supply holds that event and flags
-any captured word that is not a valid code.
+in every evaluate and precharge phase whatever the input vector. Every evaluate phase discharges
+exactly seven of the eight minterm lines, the three miss lines and one column of each output
+pair, all into identical loads. A 4-phase bundled-data handshake sequences the array. A
+precharged checker on vdd watches the output rails while req is high and pulls flag_n low for a
+pair at 11 or a rail lost after its pair completed, and the alarm block on the logic supply
+holds that event and flags any captured word that is not a valid code.
 
 ```
  a_t a_f b_t b_f c_t c_f          term0..term7, hit_term             s_t s_f d_t d_f p_t p_f
@@ -55,7 +55,8 @@ fault was caught, the checker's wrong-rail sense device by function_typical with
 The energy figures hold for the charge bench's environment, which lowers req 300 ps after ack
 rises. The checker's bias current flows from the moment a pair arms until req falls, so the
 energy a handshake grows with every nanosecond that req stays high after ack, and an environment
-that holds req high for a 10 ns clock cycle takes it past the specification's 7 pJ.
+that holds req high for a 10 ns clock cycle takes it past the specification's 7 pJ (a tt run on
+the schematic with req high 10 ns in a 20 ns period; no committed bench repeats it).
 
 ## Blocks
 
